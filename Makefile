@@ -1,0 +1,49 @@
+# Sarto: build both libraries from source, test, and sign off.
+
+PYTHON ?= .venv/bin/python
+JOBS ?= 4
+TEMPLATES := s
+CELLS_s := tap inv_4 tie
+LIBRARY_VIEWS := cdl lef verilog
+
+export PYTHONPATH := $(CURDIR)
+export OMP_NUM_THREADS := 1
+
+SETUP := .venv/.sarto-setup
+
+.PHONY: all setup lib views test check signoff clean $(TEMPLATES:%=lib-%)
+
+all: lib
+
+# Venvs and packages; tools/setup.sh is safe to run again.
+setup: $(SETUP)
+
+$(SETUP): tools/setup.sh pyproject.toml
+	tools/setup.sh
+	touch $@
+
+lib: $(TEMPLATES:%=lib-%)
+
+$(TEMPLATES:%=lib-%): lib-%: $(SETUP)
+	$(PYTHON) -m sarto.build --template $* --jobs $(JOBS) $(CELLS_$*)
+
+# Copy the built views over the committed ones; sign-off holds them equal.
+views: lib
+	for template in $(TEMPLATES); do \
+	  for view in $(LIBRARY_VIEWS); do \
+	    mkdir -p lib/sarto_$$template/$$view; \
+	    rm -f lib/sarto_$$template/$$view/*; \
+	    cp build/$$template/$$view/* lib/sarto_$$template/$$view/; \
+	  done; \
+	done
+
+test: $(SETUP)
+	$(PYTHON) -m pytest -q tests
+
+signoff: lib
+	signoff run signoff/sarto_s.toml
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,205 @@
+import math
+import tomllib
+
+from . import ROOT, BuildError
+from .compactor import compact
+
+CONTACTS = ("ndiffc", "pdiffc", "polycont", "nsubdiffcont", "psubdiffcont")
+DEVICES = ("scnmos", "scpmoshvt")
+DIFFUSIONS = ("ndiff", "pdiff", "nsubdiff", "psubdiff")
+ORDER = ("nwell", "pwell") + DEVICES + DIFFUSIONS + ("poly",) + CONTACTS + \
+        ("locali", "viali", "metal1")
+PORT_CLASS = {
+    "VPWR": "power bidirectional",
+    "VGND": "ground bidirectional",
+    "VPB": "power bidirectional",
+    "VNB": "ground bidirectional",
+}
+
+
+def cell_name(template, cell):
+    return f"sarto_{template.name}__{cell}"
+
+
+def subtract(rect, holes):
+    """Pieces of rect outside every hole, as non-overlapping rectangles."""
+    pieces = [rect]
+    for hx0, hy0, hx1, hy1 in holes:
+        next_pieces = []
+        for x0, y0, x1, y1 in pieces:
+            if hx0 >= x1 or hx1 <= x0 or hy0 >= y1 or hy1 <= y0:
+                next_pieces.append((x0, y0, x1, y1))
+                continue
+            if y0 < hy0:
+                next_pieces.append((x0, y0, x1, hy0))
+            if hy1 < y1:
+                next_pieces.append((x0, hy1, x1, y1))
+            middle0, middle1 = max(y0, hy0), min(y1, hy1)
+            if x0 < hx0:
+                next_pieces.append((x0, middle0, hx0, middle1))
+            if hx1 < x1:
+                next_pieces.append((hx1, middle0, x1, middle1))
+        pieces = next_pieces
+    return pieces
+
+
+def load_ports(cell):
+    table = tomllib.loads((ROOT / "cells" / "cells.toml").read_text())
+    if cell not in table:
+        raise BuildError(f"cells/cells.toml: no entry for {cell}")
+    entry = table[cell]
+    return entry["ports"], set(entry["inputs"]), set(entry["outputs"])
+
+
+def draw(stick, template, rules, sizes, drop=()):
+    """Compact a stick on a template and return the cell's drawn layout."""
+    compactor, column_x, width = compact(stick, template, rules, sizes, drop)
+    height = template.height
+    layers = {name: [] for name in ORDER}
+
+    def span(shape):
+        return (column_x[shape.left] + shape.left_offset, shape.y0,
+                column_x[shape.right] + shape.right_offset, shape.y1)
+
+    for shape in compactor.shapes:
+        rect = span(shape)
+        if shape.layer == "diff":
+            layers["ndiff" if shape.island.row == "n" else "pdiff"].append(rect)
+        elif shape.layer == "tap":
+            layers[shape.kind].append(rect)
+        elif shape.layer == "gate":
+            layers[shape.kind].append(rect)
+        elif shape.layer == "poly":
+            layers["poly"].append(rect)
+        elif shape.layer == "polycont":
+            layers["polycont"].append(rect)
+        elif shape.layer == "licon" and shape.kind:
+            layers[shape.kind].append(rect)
+        elif shape.layer == "li1":
+            layers["locali"].append(rect)
+        elif shape.layer == "mcon":
+            layers["viali"].append(rect)
+        elif shape.layer == "met1":
+            layers["metal1"].append(rect)
+
+    # rails and their mcons, one per site
+    li_half = template.rail_li1_width // 2
+    m1_half = template.rail_met1_width // 2
+    via_half = rules.mcon_size // 2
+    for y in (0, height):
+        layers["locali"].append((0, y - li_half, width, y + li_half))
+        layers["metal1"].append((0, y - m1_half, width, y + m1_half))
+        for site in range(width // template.site_width):
+            x = template.grid_x_offset + site * template.site_width
+            layers["viali"].append((x - via_half, y - via_half, x + via_half, y + via_half))
+
+    # wells
+    nwell = template.bands["nwell"]
+    layers["nwell"].append((-template.nwell_side, nwell[0], width + template.nwell_side, nwell[1]))
+    label_x0 = template.grid_x_offset - via_half
+    label_x1 = template.grid_x_offset + via_half
+    if not stick.is_tap:
+        pwell = template.bands["pwell"]
+        layers["pwell"].append((0, pwell[0], width, pwell[1]))
+        layers["pwell"].append((label_x0, -via_half, label_x1, pwell[0]))
+
+    # active plane: contacts over devices over diffusion over poly
+    final = {}
+    contacts = [r for name in CONTACTS for r in layers[name]]
+    devices = [r for name in DEVICES for r in layers[name]]
+    diffusions = [r for name in DIFFUSIONS for r in layers[name]]
+    for name in CONTACTS:
+        final[name] = layers[name]
+    for name in DEVICES:
+        final[name] = [p for r in layers[name] for p in subtract(r, contacts)]
+    for name in DIFFUSIONS:
+        final[name] = [p for r in layers[name] for p in subtract(r, contacts + devices)]
+    final["poly"] = [p for r in layers["poly"] for p in subtract(r, contacts + devices + diffusions)]
+    final["viali"] = layers["viali"]
+    final["locali"] = [p for r in layers["locali"] for p in subtract(r, layers["viali"])]
+    final["metal1"] = [p for r in layers["metal1"] for p in subtract(r, layers["viali"])]
+    final["nwell"] = layers["nwell"]
+    final["pwell"] = layers["pwell"]
+
+    # labels
+    ports, inputs, outputs = load_ports(stick.cell)
+    labels = []
+    pin_rects = {}
+    for pin in stick.pins:
+        y = template.slot_y(*pin.slot, stick.where(pin.line))
+        if pin.column is not None:
+            gx = column_x[stick.column_index(pin.column, pin.line)]
+        else:
+            segment = next(w for w in compactor.wires if w.net == pin.net and w.layer == "li1"
+                           and w.kind == "horizontal" and w.slot == pin.slot)
+            x0 = span(segment)[0]
+            pitch, offset = template.site_width, template.grid_x_offset
+            gx = offset + pitch * math.ceil((x0 + via_half - offset) / pitch)
+        pin_rects[pin.net] = (gx - via_half, y - via_half, gx + via_half, y + via_half)
+    for number, port in enumerate(ports, start=1):
+        if port in PORT_CLASS:
+            y = height if port in ("VPWR", "VPB") else 0
+            layer = {"VPWR": "metal1", "VGND": "metal1", "VPB": "nwell", "VNB": "pwell"}[port]
+            rect = (label_x0, y - via_half, label_x1, y + via_half)
+            extra = " abutment" if layer == "metal1" else ""
+            labels.append((layer, rect, port, number, PORT_CLASS[port] + extra))
+            continue
+        if port not in pin_rects:
+            raise BuildError(f"{stick.path}: port {port} has no pin line")
+        direction = "input" if port in inputs else "output"
+        labels.append(("locali", pin_rects[port], port, number, f"signal {direction}"))
+
+    return {
+        "cell": stick.cell,
+        "width": width,
+        "height": height,
+        "layers": final,
+        "labels": labels,
+        "column_x": column_x,
+        "compactor": compactor,
+        "is_tap": stick.is_tap,
+    }
+
+
+def hints(template, layout):
+    width = layout["width"]
+    if layout["is_tap"]:
+        bands = {"PSDM": template.tap_bands["psdm"], "NSDM": template.tap_bands["nsdm"]}
+    else:
+        bands = {"NSDM": template.bands["nsdm"], "PSDM": template.bands["psdm"],
+                 "HVTP": template.bands["hvtp"], "NPC": template.bands["npc"]}
+    return {name: (0, low, width, high) for name, (low, high) in bands.items()}
+
+
+def write_mag(path, template, layout):
+    """Write the layout as a Magic .mag in 5 nm units (magscale 1 2)."""
+    def units(values):
+        for value in values:
+            if value % 5:
+                raise BuildError(f"{path}: coordinate {value} nm is off the 5 nm grid")
+        return " ".join(str(value // 5) for value in values)
+
+    name = cell_name(template, layout["cell"])
+    lines = ["magic", "tech sky130A", "magscale 1 2", "timestamp 0"]
+    for layer in ORDER:
+        rects = sorted(set(layout["layers"].get(layer, [])))
+        rects = [r for r in rects if r[0] < r[2] and r[1] < r[3]]
+        if not rects:
+            continue
+        lines.append(f"<< {layer} >>")
+        lines.extend(f"rect {units(rect)}" for rect in rects)
+    lines.append("<< labels >>")
+    for layer, rect, text, number, port_class in layout["labels"]:
+        lines.append(f"flabel {layer} s {units(rect)} 0 FreeSans 200 0 0 0 {text}")
+        lines.append(f"port {number} nsew {port_class}")
+    lines.append("<< properties >>")
+    lines.append(f"string FIXED_BBOX 0 0 {layout['width'] // 5} {layout['height'] // 5}")
+    lines.append("string LEFclass CORE WELLTAP" if layout["is_tap"] else "string LEFclass CORE")
+    lines.append(f"string LEFsite {template.site}")
+    lines.append("string LEFsymmetry X Y")
+    for hint, rect in sorted(hints(template, layout).items()):
+        lines.append(f"string MASKHINTS_{hint} {units(rect)}")
+    lines.append("<< end >>")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return name

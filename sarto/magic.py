@@ -1,0 +1,123 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import BuildError
+
+SCRIPT = """\
+gds readonly false
+drc euclidean on
+addpath {mag_dir}
+load {drc_cell}
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+set count [drc list count total]
+puts "SARTO_DRC_COUNT $count"
+foreach {{why boxes}} [drc listall why] {{
+    foreach box $boxes {{ puts "SARTO_DRC_WHY $why :: $box" }}
+}}
+load {cell}
+select top cell
+gds write {gds}
+extract path {run_dir}
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice -p {run_dir} -o {spice}
+lef write {lef}
+puts "SARTO_DONE"
+quit -noprompt
+"""
+
+
+def magicrc():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BuildError("PDK_ROOT is not set")
+    path = Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    if not path.exists():
+        raise BuildError(f"{path}: Magic start-up file not found")
+    return path
+
+
+ROW = """\
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+use {tap} tap_left
+timestamp 0
+transform 1 0 0 0 1 0
+box 0 0 {tap_width} {height}
+use {cell} cell
+timestamp 0
+transform 1 0 {tap_width} 0 1 0
+box 0 0 {width} {height}
+use {tap} tap_right
+timestamp 0
+transform 1 0 {right} 0 1 0
+box 0 0 {tap_width} {height}
+<< end >>
+"""
+
+
+def bbox(mag_path):
+    match = re.search(r"^string FIXED_BBOX 0 0 (\d+) (\d+)$", Path(mag_path).read_text(), re.M)
+    if not match:
+        raise BuildError(f"{mag_path}: no FIXED_BBOX")
+    return int(match.group(1)), int(match.group(2))
+
+
+def write_row(mag_path, tap_path, run_dir):
+    """A row of tap, cell and tap, so that DRC sees the cell as placed."""
+    width, height = bbox(mag_path)
+    tap_width, _ = bbox(tap_path)
+    name = f"row_{Path(mag_path).stem}"
+    text = ROW.format(tap=Path(tap_path).stem, cell=Path(mag_path).stem, tap_width=tap_width,
+                      width=width, height=height, right=tap_width + width)
+    (Path(run_dir) / f"{name}.mag").write_text(text)
+    return name
+
+
+def run(mag_path, run_dir, tap_path=None):
+    """DRC between taps, GDS, extraction with capacitance and LEF of one cell, in its own folder.
+
+    Resistance extraction is left to sign-off's pex, because Magic's extresist crashes on
+    a broken layout and on cells with no MOS."""
+    if shutil.which("magic") is None:
+        raise BuildError("magic is not on PATH")
+    mag_path = Path(mag_path).resolve()
+    run_dir = Path(run_dir).resolve()
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    cell = mag_path.stem
+    outputs = {
+        "gds": run_dir / f"{cell}.gds",
+        "spice": run_dir / f"{cell}.spice",
+        "lef": run_dir / f"{cell}.lef",
+    }
+    drc_cell = cell
+    if tap_path is not None and Path(tap_path).resolve() != mag_path:
+        drc_cell = write_row(mag_path, tap_path, run_dir)
+    script = SCRIPT.format(mag_dir=mag_path.parent, cell=cell, drc_cell=drc_cell,
+                           run_dir=run_dir, **outputs)
+    (run_dir / "run.tcl").write_text(script)
+    result = subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(run_dir / "run.tcl")],
+        cwd=run_dir, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    log = result.stdout + result.stderr
+    (run_dir / "magic.log").write_text(log)
+
+    count = re.search(r"^SARTO_DRC_COUNT (\d+)$", log, re.M)
+    if result.returncode != 0 or "SARTO_DONE" not in log or count is None:
+        raise BuildError(f"{cell}: Magic did not finish (see {run_dir / 'magic.log'})")
+    for name, path in outputs.items():
+        if not path.exists():
+            raise BuildError(f"{cell}: Magic wrote no {name} (see {run_dir / 'magic.log'})")
+    errors = re.findall(r"^SARTO_DRC_WHY (.*)$", log, re.M)
+    return {"drc_count": int(count.group(1)), "drc_errors": errors, **outputs}

@@ -1,0 +1,198 @@
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from sarto import BuildError, ROOT, rules as rule_table, stick, template as template_table
+from sarto.compactor import compact
+from sarto.draw import draw, write_mag
+from sarto.sizes import load_nm
+
+CASES = ROOT / "tests" / "cases" / "stick"
+
+
+@pytest.fixture(scope="module")
+def s_template():
+    return template_table.load("s")
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return rule_table.load()
+
+
+def build(name, s_template, rules, sizes, drop=()):
+    parsed = stick.parse(CASES / f"{name}.stick")
+    return compact(parsed, s_template, rules, sizes, drop)
+
+
+# RULE TABLE AND TEMPLATE
+
+def test_rule_table_missing_rule_fails(tmp_path):
+    text = (ROOT / "tech" / "sky130_rules.toml").read_text()
+    start = text.index("[licon_gate_spacing]")
+    end = text.index("[polycont_diff_spacing]")
+    broken = tmp_path / "rules.toml"
+    broken.write_text(text[:start] + text[end:])
+    with pytest.raises(BuildError, match="licon_gate_spacing"):
+        rule_table.load(broken)
+
+
+def test_rule_table_takes_the_standard_cell_value(rules):
+    assert rules.licon_gate_spacing == 50
+    assert rules.names["licon_gate_spacing"] == "licon.11"
+
+
+def test_garbled_template_fails_with_its_line(tmp_path):
+    text = (ROOT / "tech" / "templates" / "s.toml").read_text()
+    broken = tmp_path / "s.toml"
+    broken.write_text(text.replace("height = 2.72", "height = = 2.72"))
+    with pytest.raises(BuildError, match=r"line \d+"):
+        template_table.load(broken)
+
+
+def test_template_value_off_grid_fails(tmp_path):
+    text = (ROOT / "tech" / "templates" / "s.toml").read_text()
+    broken = tmp_path / "s.toml"
+    broken.write_text(text.replace("site_width = 0.46", "site_width = 0.462"))
+    with pytest.raises(BuildError, match="site_width"):
+        template_table.load(broken)
+
+
+# STICK FILES
+
+def test_garbled_stick_line_fails_with_its_line():
+    with pytest.raises(BuildError, match=r"garbled\.stick:5: .*finger"):
+        stick.parse(CASES / "garbled.stick")
+
+
+def test_slot_the_template_lacks_fails_with_its_line(s_template, rules):
+    with pytest.raises(BuildError, match=r"missing_slot\.stick:11: template s has no slot p:3"):
+        build("missing_slot", s_template, rules, {"MN": (650, 1), "MP": (975, 1)})
+
+
+def test_finger_count_against_sizes_fails():
+    with pytest.raises(BuildError, match="3 in the sizes file"):
+        stick.parse(CASES / "three_column.stick", {"MN": (650, 3), "MP": (975, 1)})
+
+
+def test_unknown_device_fails(tmp_path):
+    text = (CASES / "three_column.stick").read_text().replace("MN.0:A", "MX.0:A")
+    path = tmp_path / "unknown.stick"
+    path.write_text(text)
+    with pytest.raises(BuildError, match="unknown.stick:7: unknown device MX"):
+        stick.parse(path)
+
+
+# COMPACTION
+
+def test_three_columns_match_a_hand_calculation(s_template, rules):
+    compactor, x, width = build("three_column", s_template, rules, {"MN": (650, 1), "MP": (975, 1)})
+
+    # diffusion keeps half of difftap.3 to the cell edge, contact enclosed by licon.5a
+    half_diff = math.ceil(rules.diff_spacing / 2 / 5) * 5
+    strip = half_diff + rules.licon_size // 2 + rules.diff_licon_enclosure
+    # contact to gate by licon.11
+    gate = strip + rules.licon_size // 2 + rules.licon_gate_spacing + rules.gate_length // 2
+    # the A pad (li.5 past the poly contact) keeps li.3 to the Y riser on s1
+    riser = gate + rules.licon_size // 2 + rules.li_licon_enclosure_end + rules.li_spacing \
+        + rules.li_width // 2
+    right = riser + rules.licon_size // 2 + rules.diff_licon_enclosure + half_diff
+
+    assert (strip, gate, riser) == (260, 470, 890)
+    assert x == [strip, gate, riser]
+    assert width == math.ceil(right / 460) * 460 == 1380
+
+
+def test_contact_to_gate_edge_is_in_the_graph(s_template, rules):
+    compactor, x, width = build("three_column", s_template, rules, {"MN": (650, 1), "MP": (975, 1)})
+    edge = compactor.graph.edges[0, 1]
+    assert "licon.11" in edge["why"]
+    assert edge["weight"] == 210
+
+
+def test_dropping_contact_to_gate_loses_the_edge(s_template, rules):
+    compactor, x, width = build("three_column", s_template, rules, {"MN": (650, 1), "MP": (975, 1)},
+                                drop={"licon_gate_spacing"})
+    assert all("licon.11" not in data["why"] for _, _, data in compactor.graph.edges(data=True))
+
+
+def test_compactor_draws_the_stick_nets_not_the_netlist(s_template, rules, tmp_path, monkeypatch):
+    # the netlist says g1 is on A; the stick says B, and B is what is drawn
+    monkeypatch.setattr(Path, "read_text", _refuse_netlists(Path.read_text))
+    compactor, x, width = build("gate_net_changed", s_template, rules,
+                                {"MN": (650, 4), "MP": (975, 4)})
+    drawn = {(shape.layer, shape.left) for shape in compactor.shapes if shape.net == "B"}
+    assert ("polycont", 3) in drawn and ("gate", 3) in drawn
+
+
+def _refuse_netlists(read_text):
+    def guarded(path, *args, **kwargs):
+        if path.suffix in (".cdl", ".spice", ".sp") or path.parent.name == "cells" and path.suffix == ".py":
+            raise AssertionError(f"the compactor opened {path}")
+        return read_text(path, *args, **kwargs)
+    return guarded
+
+
+# ACCESS GRID AND MAG
+
+def real_cell(cell, s_template, rules):
+    sizes = load_nm("s", cell)
+    parsed = stick.parse(stick.stick_path(cell), sizes)
+    return parsed, draw(parsed, s_template, rules, sizes)
+
+
+@pytest.mark.parametrize("cell", ["inv_4", "tie"])
+def test_pin_segments_land_on_the_access_grid(cell, s_template, rules):
+    parsed, layout = real_cell(cell, s_template, rules)
+    x = layout["column_x"]
+    compactor = layout["compactor"]
+    for pin in parsed.pins:
+        if pin.column is not None:
+            assert (x[parsed.column_index(pin.column, pin.line)] - 230) % 460 == 0
+            continue
+        segment = next(w for w in compactor.wires if w.net == pin.net and w.kind == "horizontal"
+                       and w.slot == pin.slot)
+        left = x[segment.left] + segment.left_offset
+        right = x[segment.right] + segment.right_offset
+        points = [230 + 460 * i for i in range(20) if left <= 230 + 460 * i - 85
+                  and 230 + 460 * i + 85 <= right]
+        assert len(points) >= 2, (pin.net, left, right)
+        assert (segment.tracks[0] - 170) % 340 == 0
+
+
+def test_mag_coordinates_are_on_the_5nm_grid(s_template, rules, tmp_path):
+    parsed, layout = real_cell("inv_4", s_template, rules)
+    path = write_mag(tmp_path / "inv_4.mag", s_template, layout)
+    text = (tmp_path / "inv_4.mag").read_text()
+    assert "magscale 1 2" in text
+    for line in text.splitlines():
+        if line.startswith("rect "):
+            assert all(word.lstrip("-").isdigit() for word in line.split()[1:])
+
+
+def test_mag_writer_refuses_an_off_grid_coordinate(s_template, rules, tmp_path):
+    parsed, layout = real_cell("inv_4", s_template, rules)
+    layout["layers"]["locali"].append((0, 0, 172, 170))
+    with pytest.raises(BuildError, match="off the 5 nm grid"):
+        write_mag(tmp_path / "bad.mag", s_template, layout)
+
+
+def test_mag_writer_adds_every_band_hint(s_template, rules, tmp_path):
+    parsed, layout = real_cell("inv_4", s_template, rules)
+    write_mag(tmp_path / "inv_4.mag", s_template, layout)
+    text = (tmp_path / "inv_4.mag").read_text()
+    for hint in ("NSDM", "PSDM", "HVTP", "NPC"):
+        assert f"string MASKHINTS_{hint} " in text
+    assert "string FIXED_BBOX 0 0 460 544" in text
+
+
+def test_tap_takes_its_own_implants(s_template, rules, tmp_path):
+    parsed, layout = real_cell("tap", s_template, rules)
+    write_mag(tmp_path / "tap.mag", s_template, layout)
+    text = (tmp_path / "tap.mag").read_text()
+    # substrate tap under psdm in the lower half, well tap under nsdm in the upper half
+    assert "string MASKHINTS_PSDM 0 38 92 195" in text
+    assert "string MASKHINTS_NSDM 0 279 92 506" in text
+    assert "MASKHINTS_HVTP" not in text and "MASKHINTS_NPC" not in text
