@@ -196,3 +196,20 @@ def test_tap_takes_its_own_implants(s_template, rules, tmp_path):
     assert "string MASKHINTS_PSDM 0 38 92 195" in text
     assert "string MASKHINTS_NSDM 0 279 92 506" in text
     assert "MASKHINTS_HVTP" not in text and "MASKHINTS_NPC" not in text
+
+
+# SLOT FOLDING
+
+def test_s_folds_the_mid_slots_onto_its_contact_row(s_template, rules):
+    assert {s_template.slot_track("mid", slot, "test") for slot in range(3)} == {3}
+    compactor, x, width = build("folded_slots", s_template, rules, {"MN": (650, 2), "MP": (975, 2)})
+    pads = [shape for shape in compactor.shapes if shape.layer == "li1" and shape.kind == "pad"]
+    assert {shape.y0 for shape in pads} == {1105}
+    # the two pads share the row, so li.3 holds them apart in x
+    a, b = sorted(pads, key=lambda shape: shape.left)
+    assert x[b.left] + b.left_offset - (x[a.right] + a.right_offset) >= rules.li_spacing
+
+
+def test_folded_wires_that_overlap_in_x_fail(s_template, rules):
+    with pytest.raises(BuildError, match="crosses|must cross|share a column"):
+        build("folded_overlap", s_template, rules, {"MN": (650, 2), "MP": (975, 2)})

@@ -85,7 +85,7 @@ for candidate in /usr/bin/python3.12 /usr/bin/python3.11; do
     fi
 done
 if make_venv .venv-hdl21 "$hdl21_python" \
-    && .venv-hdl21/bin/python -m pip install --quiet "$HDL21_PACKAGE" \
+    && .venv-hdl21/bin/python -I -m pip install --quiet "$HDL21_PACKAGE" \
     && .venv-hdl21/bin/python -c 'import hdl21, sky130_hdl21'; then
     echo "setup: .venv-hdl21 is ready ($HDL21_PACKAGE, $(.venv-hdl21/bin/python --version))"
 else

@@ -1,0 +1,131 @@
+Design review
+=============
+
+The first table holds the findings of the review of the plan (R1 to R9) and the cases of the
+second review (C1 and C2). Each row names the test or run that covers it. A part that is not
+built yet points at its row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 30
+
+   * - case
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - R1
+     - The stick held no connectivity, so the compactor took every net from the netlist and a
+       swapped stick could never fail LVS.
+     - blocks a requirement
+     - The stick names the gate net of each column and the nets of each diffusion strip. The
+       compactor reads no netlist.
+     - ``test_compactor_draws_the_stick_nets_not_the_netlist`` builds a stick whose gate net
+       disagrees with the netlist, with netlist reads refused. The gt1_swapped fault waits for
+       gt1 (pending ``sarto:fault:gt1_swapped``).
+   * - R2
+     - Absolute tracks put inv_4's input inside T's N diffusion.
+     - blocks the mission
+     - Wires and pins name a band slot (``n:1``, ``mid:0``, ``p:2``), and each template maps
+       slots to tracks. A slot that the template lacks stops the build, naming the stick line.
+     - ``test_slot_the_template_lacks_fails_with_its_line``. Building every stick on T waits
+       for T (pending ``sarto:template:t``).
+   * - R3
+     - Magic grows npc only 0.1 um around a poly contact, which left npc gaps at the cell edge.
+     - blocks DRC
+     - The .mag writer adds ``MASKHINTS_NPC`` from the template's npc band, beside NSDM, PSDM
+       and HVTP.
+     - ``test_mag_writer_adds_every_band_hint``. ``signoff run`` abutment on S, with three kit
+       cells, in every CI run. T waits for T.
+   * - R4
+     - Hdl21 and the plain writer wrote different CDL text, so a fallback broke ``[[rebuilt]]``.
+     - blocks CI on fallback
+     - One CDL writer of ours serialises the Hdl21 module and the stand-in alike.
+     - ``tests/test_netlist.py``: byte-equal CDL in both modes, and a build with the Hdl21
+       python made unusable writes the committed CDL and reports the stand-in.
+   * - R5
+     - The tap rows asked for 1 ohm, which a C-only extraction can never show.
+     - blocks the lock
+     - The rows bound the tie resistance of the built tap's contacts at the tech file's
+       per-contact values (185 and 585 ohm).
+     - ``benches/tap_ties.py`` in ``signoff run`` (92.5 and 585 ohm), compared with a hand sum
+       in ``tests/test_tap_ties.py``.
+   * - R6
+     - Datasheets written from the sign-off report fail on a clean clone.
+     - blocks CI
+     - Datasheets are written only from files made before sign-off.
+     - Not built yet (pending ``sarto:views:liberty``). The clean-clone CI run covers it once
+       datasheets exist.
+   * - R7
+     - The characterisation budget assumed a 10 to 20 ps step.
+     - blocks the mission
+     - Accuracy first at a 5 ps step, cost cut by fewer resets and split by pin.
+     - Not built yet (pending ``sarto:views:liberty``). ``.ci/run`` prints wall and CPU minutes
+       of each stage.
+   * - R8
+     - A 5 nm width snap makes the LM objective flat to scipy's default step.
+     - degrades a result
+     - The step is at least 0.1 um and a zero Jacobian stops the fit.
+     - Not built yet (pending ``sarto:sizer``).
+   * - R9
+     - T's middle band holds two poly-contact rows, not three.
+     - minor
+     - T's P band starts at 2.87 um.
+     - Not built yet (pending ``sarto:template:t``).
+   * - C1
+     - The logic cells' full-width implant bands, written as mask hints on the tap, would put
+       psdm over the well tap and nsdm over the substrate tap, under the implant that Magic
+       grows for each tap.
+     - blocks DRC and the ties
+     - Held for the plan, fixed in ours: the template carries a separate band set for taps
+       (psdm 0.19 to 0.975 um over the substrate tap, nsdm 1.395 to 2.53 um over the well tap),
+       which keeps 0.38 um to the logic bands beside and across the rails.
+     - The ``tap_implants`` bench and rows ``tap_wrong_implant``, ``tap_both_implants`` and
+       ``tap_no_implant`` read the tap's GDS in ``signoff run``. ``tests/test_tap_implants.py``
+       shows that logic bands over a tap are caught, against a hand sum of areas.
+   * - C2
+     - A stick that fits S can never use T's extra contact rows, because a slot that S lacks
+       is an error.
+     - degrades a result
+     - Held for the plan, fixed for the mid band: a template may map several slots to one
+       track, and S maps ``mid:0`` to ``mid:2`` onto its one contact row. The compactor holds
+       shapes that share a track apart in x, and stops with the stick lines where they cross.
+       The extra n and p slots of T are mapped when T is built.
+     - ``test_s_folds_the_mid_slots_onto_its_contact_row`` and
+       ``test_folded_wires_that_overlap_in_x_fail``. T waits for T
+       (pending ``sarto:template:t``).
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 30
+
+   * - case
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - B1
+     - With the gate-contact row of S on track 3 (y = 1.19 um), a 1.00 um P finger leaves the
+       poly contact 0.21 um from the P diffusion, under the 0.235 um that Magic checks.
+     - blocks DRC
+     - The S P band starts at 1.51 um (finger at most 0.975 um), and npc runs to 1.375 um.
+       The kit's own contact row sits 0.03 um lower, off the routing grid.
+     - ``signoff run`` drc on S, and ``tech/read_kit_template.py --check`` for the numbers that
+       must equal the kit.
+   * - B2
+     - At the tech file's high-resistance extract variant the tap's contacts give 140 and
+       840 ohm, past both tie rows. The kit's tap, with the same two and one contacts, gives
+       the same.
+     - open
+     - None yet. The rows are set at the typical values, as the specification states them.
+       A two-site tap with four and two contacts would hold at every variant.
+     - ``benches/tap_ties.py --variant hrhc`` shows it.
+   * - B3
+     - Magic's resistance extraction crashed on the layout of the contact_to_gate fault, so a
+       build that ran it could not finish and the fault could not be judged.
+     - blocks a fault
+     - The build runs Magic's extraction with capacitance only. Sign-off's pex extracts RC.
+     - The contact_to_gate fault in ``signoff run``.

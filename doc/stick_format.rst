@@ -1,0 +1,53 @@
+Stick files
+===========
+
+A stick file is the symbolic layout of one cell and alone sets its connectivity. The compactor
+reads it with the template, the rule table and the sizes file, and never opens the netlist, so
+LVS compares two independent descriptions. Lines are whitespace separated, and ``#`` starts a
+comment.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - meaning
+   * - ``cell NAME``
+     - the cell, as named in ``cells/cells.toml``
+   * - ``device NAME nfet|pfet FINGERS``
+     - a netlist instance and its finger count, which must agree with the sizes file
+   * - ``strip LABEL PNET NNET``
+     - a diffusion strip column with its net in the P and N rows (``-`` for none)
+   * - ``gate LABEL DEV.F:NET DEV.F:NET``
+     - a gate column: the finger placed in the P and N rows and its gate net
+   * - ``tap LABEL WELLNET SUBNET``
+     - a tap column: a well tap in the nwell and a substrate tap
+   * - ``wire NET LAYER SLOT FROM TO``
+     - a horizontal li1 or met1 wire on a band slot, from one column to another
+   * - ``wire NET LAYER COLUMN SLOT SLOT``
+     - a vertical wire at a column, between two slots
+   * - ``pin NET SLOT [COLUMN]``
+     - a pin: the net's li1 wire on that slot, or its vertical li1 at that column, which is
+       then placed on the access grid
+
+Columns are listed left to right. In each row, strips and gates alternate inside a diffusion,
+which begins and ends with a strip, and two strips side by side make a diffusion break. The
+fingers of one diffusion share a width. P and N gates of one column share their net and one
+poly line.
+
+Slots are named by band and index (``n:0``, ``mid:1``, ``p:2``). Each template maps them to
+tracks of the routing grid (y = 0.17 + 0.34 k um). A template may map several slots to one
+track, as S does with its one contact row, and the compactor then holds the shapes on that
+track apart in x.
+
+What the compactor derives
+--------------------------
+
+- A strip is contacted when its net is the row's rail (VGND in N, VPWR in P) or when a wire of
+  its net crosses its column on its own band or the mid band. Its li1 bar reaches from its
+  contacts to those wires, and its contacts fill the room that other nets' li1 leaves.
+- A gate takes a poly contact where a wire of its net crosses its column on a mid slot. A gate
+  with no such wire hangs on the poly strap of its nearest contacted gate of the same net.
+  Contacted gates of one net on one row are joined by a strap.
+- A met1 wire takes an mcon on each strip bar of its net that it crosses.
+- Pins on horizontal wires are stretched until they hold two access points; pins on a column
+  move that column onto the access grid (x = 0.23 + 0.46 i um).
