@@ -1,12 +1,11 @@
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from tap_ties import BenchError, check_netlist  # noqa: E402
+import layout_bench  # noqa: E402
+from layout_bench import BenchError  # noqa: E402
 
 DEFAULT_GDS = "build/s/gds/sarto_s__tap.gds"
 LAYERS = {"tap": (65, 44), "nwell": (64, 20), "nsdm": (93, 44), "psdm": (94, 20)}
@@ -47,7 +46,7 @@ def implant_figures(gds_path):
     square = dbu * dbu
     wrong = (well_tap & found["psdm"]).area() + (substrate_tap & found["nsdm"]).area()
     both = (found["tap"] & found["psdm"] & found["nsdm"]).area()
-    bare = (well_tap - found["nsdm"]).area() + (substrate_tap - found["psdm"]).area()
+    bare = (found["tap"] - found["nsdm"] - found["psdm"]).area()
     return {
         "wrong_implant_um2": wrong * square,
         "both_implants_um2": both * square,
@@ -56,29 +55,11 @@ def implant_figures(gds_path):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Implants over the diffusions of a tap cell.")
+    parser = layout_bench.parser("Implants over the diffusions of a tap cell.")
     parser.add_argument("--gds", default=DEFAULT_GDS, help=f"tap GDS (default {DEFAULT_GDS})")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
-                        help="extracted netlist of the tap (default $SIGNOFF_NETLIST)")
-    parser.add_argument("--no-corners-reason", action="store_true", help="print why no corners apply, and stop")
     arguments = parser.parse_args()
-
-    if arguments.no_corners_reason:
-        print(NO_CORNERS_REASON)
-        return 0
-    if not arguments.netlist:
-        print("error: no netlist: give --netlist or set SIGNOFF_NETLIST", file=sys.stderr)
-        return 2
-
-    try:
-        check_netlist(arguments.netlist, arguments.gds)
-        figures = implant_figures(arguments.gds)
-    except BenchError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for figure, value in figures.items():
-        print(f"{figure} = {value:.6g}")
-    return 0
+    return layout_bench.run(arguments, arguments.gds, lambda: implant_figures(arguments.gds),
+                            NO_CORNERS_REASON)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,11 @@
-import argparse
 import os
 import sys
 from fractions import Fraction
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import layout_bench  # noqa: E402
+from layout_bench import BenchError  # noqa: E402
 
 DEFAULT_MAG = "build/s/mag/sarto_s__tap.mag"
 DEFAULT_TECH = "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech"
@@ -16,8 +19,6 @@ UNIT_NM = Fraction(10)        # Magic unit of the sky130 techs at magscale 1 1
 NON_PAINT = {"labels", "properties", "checkpaint", "error_p", "error_s", "error_ps", "comment"}
 
 
-class BenchError(Exception):
-    pass
 
 
 # LAYOUT
@@ -199,25 +200,6 @@ def contact_ohms(tech_path, variant=None):
     return result
 
 
-# NETLIST
-
-def check_netlist(netlist_path, mag_path):
-    """The signed-off netlist must be this tap's, with its two supply ports."""
-    cell = Path(mag_path).stem
-    try:
-        text = Path(netlist_path).read_text()
-    except OSError as error:
-        raise BenchError(f"{netlist_path}: cannot read the netlist ({error.strerror})") from None
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            missing = {"VPWR", "VGND"} - set(words[2:])
-            if missing:
-                raise BenchError(f"{netlist_path}: {cell} lacks ports {', '.join(sorted(missing))}")
-            return
-    raise BenchError(f"{netlist_path}: no subcircuit {cell}, so the layout read is not the one signed off")
-
-
 # FIGURES
 
 def tie_resistance(counts, ohms):
@@ -239,39 +221,23 @@ NO_CORNERS_REASON = ("drawn-layout figure: tap contacts in parallel at the tech 
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Well and substrate tie resistance of a tap cell.")
+    parser = layout_bench.parser("Well and substrate tie resistance of a tap cell.")
     parser.add_argument("--mag", default=DEFAULT_MAG, help=f"tap layout (default {DEFAULT_MAG})")
     parser.add_argument("--tech", help="Magic tech file (default: sky130A.tech under $PDK_ROOT)")
     parser.add_argument("--variant", help="extract style variant such as hrhc (default: the style's first)")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
-                        help="extracted netlist of the tap (default $SIGNOFF_NETLIST)")
-    parser.add_argument("--no-corners-reason", action="store_true", help="print why no corners apply, and stop")
     arguments = parser.parse_args()
 
-    if arguments.no_corners_reason:
-        print(NO_CORNERS_REASON)
-        return 0
-
     tech_path = arguments.tech
-    if tech_path is None:
+    if tech_path is None and not arguments.no_corners_reason:
         if not os.environ.get("PDK_ROOT"):
             print("error: PDK_ROOT is not set and no --tech given", file=sys.stderr)
             return 2
         tech_path = os.path.expandvars(DEFAULT_TECH)
 
-    if not arguments.netlist:
-        print("error: no netlist: give --netlist or set SIGNOFF_NETLIST", file=sys.stderr)
-        return 2
+    def measure():
+        return tie_resistance(count_contacts(arguments.mag), contact_ohms(tech_path, arguments.variant))
 
-    try:
-        check_netlist(arguments.netlist, arguments.mag)
-        figures = tie_resistance(count_contacts(arguments.mag), contact_ohms(tech_path, arguments.variant))
-    except BenchError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for figure, value in figures.items():
-        print(f"{figure} = {value:.6g}")
-    return 0
+    return layout_bench.run(arguments, arguments.mag, measure, NO_CORNERS_REASON)
 
 
 if __name__ == "__main__":

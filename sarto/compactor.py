@@ -487,7 +487,12 @@ class Compactor:
             raise BuildError(f"{self.where(a.line)}: {a.layer} of {a.net} crosses {b.layer} "
                              f"of {b.net} (stick line {b.line})")
         left, right = pair
-        self.constrain(left.right, right.left, spacing + left.right_offset - right.left_offset,
+        weight = spacing + left.right_offset - right.left_offset
+        if left.right == right.left and weight > 0:
+            raise BuildError(f"{self.where(left.line)}: {left.layer} of {left.net} crosses "
+                             f"{right.layer} of {right.net} (stick line {right.line}) at "
+                             f"{self.stick.columns[left.right].label}")
+        self.constrain(left.right, right.left, weight,
                        f"{self.rules.names[rule]} between {left.net} and {right.net}")
 
     # ------------------------------------------------------------------- solve

@@ -112,6 +112,22 @@ def test_contact_to_gate_edge_is_in_the_graph(s_template, rules):
     assert edge["weight"] == 210
 
 
+@pytest.mark.parametrize("weights", [(100, 200), (200, 100)])
+def test_graph_keeps_the_greater_of_two_constraints_in_either_order(weights, s_template, rules):
+    compactor, x, width = build("three_column", s_template, rules, {"MN": (650, 1), "MP": (975, 1)})
+    compactor.graph.remove_edges_from(list(compactor.graph.edges))
+    for weight in weights:
+        compactor.constrain(0, 2, weight, f"case {weight}")
+    assert compactor.graph.edges[0, 2]["weight"] == 200
+
+
+def test_solve_takes_the_longest_path(s_template, rules):
+    compactor, x, width = build("three_column", s_template, rules, {"MN": (650, 1), "MP": (975, 1)})
+    compactor.constrain(0, 2, 1000, "long way round")
+    column_x, width = compactor.solve()
+    assert column_x[2] == column_x[0] + 1000
+
+
 def test_dropping_contact_to_gate_loses_the_edge(s_template, rules):
     compactor, x, width = build("three_column", s_template, rules, {"MN": (650, 1), "MP": (975, 1)},
                                 drop={"licon_gate_spacing"})

@@ -49,6 +49,13 @@ def test_logic_bands_over_a_tap_are_caught(python, tmp_path):
     assert values["both_implants_um2"] == pytest.approx(well_tap + substrate_tap, abs=1e-6)
 
 
+def test_five_nanometres_of_wrong_implant_are_caught(python, tmp_path):
+    values = figures(run(python, *case(python, "edge", tmp_path)))
+    assert values["wrong_implant_um2"] == pytest.approx(0.190 * 0.005, abs=1e-9)
+    assert values["both_implants_um2"] == 0
+    assert values["no_implant_um2"] == 0
+
+
 def test_missing_gds_fails(python, tmp_path):
     netlist = tmp_path / "case_tap.spice"
     netlist.write_text(".subckt case_tap VGND VPWR\n.ends\n")

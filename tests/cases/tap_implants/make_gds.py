@@ -3,7 +3,8 @@ import sys
 import klayout.db as db
 
 # Writes a tap GDS in nm. "tap" takes the tap band set; "logic" puts the logic
-# cells' bands over it, with the implant that Magic grows around each tap too.
+# cells' bands over it, with the implant that Magic grows around each tap too;
+# "edge" lets psdm reach 5 nm into the well tap.
 kind, path = sys.argv[1], sys.argv[2]
 layout = db.Layout()
 layout.dbu = 0.001
@@ -23,6 +24,10 @@ if kind == "logic":
     box(94, 20, 0, 1355, 460, 2910)              # psdm band of a logic cell
     box(93, 44, 10, 1395, 450, 2530)             # grown around the well tap
     box(94, 20, 10, 190, 450, 975)               # grown around the substrate tap
+elif kind == "edge":
+    box(94, 20, 0, 190, 460, 975)
+    box(94, 20, 0, 1515, 460, 1525)              # psdm sliver over the well tap's lower edge
+    box(93, 44, 0, 1525, 460, 2530)
 else:
     box(94, 20, 0, 190, 460, 975)
     box(93, 44, 0, 1395, 460, 2530)
