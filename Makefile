@@ -10,6 +10,7 @@ export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1
 
 SETUP := .venv/.sarto-setup
+TIMED = /usr/bin/time -f "time of $@: %e s wall, %U s user, %S s system"
 
 .PHONY: all setup lib views test check signoff clean $(TEMPLATES:%=lib-%)
 
@@ -25,7 +26,7 @@ $(SETUP): tools/setup.sh pyproject.toml
 lib: $(TEMPLATES:%=lib-%)
 
 $(TEMPLATES:%=lib-%): lib-%: $(SETUP)
-	$(PYTHON) -m sarto.build --template $* --jobs $(JOBS) $(CELLS_$*)
+	$(TIMED) $(PYTHON) -m sarto.build --template $* --jobs $(JOBS) $(CELLS_$*)
 
 # Copy the built views over the committed ones; sign-off holds them equal.
 views: lib
@@ -38,10 +39,10 @@ views: lib
 	done
 
 test: $(SETUP)
-	$(PYTHON) -m pytest -q tests
+	$(TIMED) $(PYTHON) -m pytest -q tests
 
 signoff: lib
-	signoff run signoff/sarto_s.toml
+	$(TIMED) signoff run signoff/sarto_s.toml
 
 check: test signoff
 

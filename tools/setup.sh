@@ -47,6 +47,7 @@ wanted=()
 for entry in "${APT_COMMANDS[@]}"; do
     command -v "${entry%%:*}" > /dev/null || wanted+=("${entry#*:}")
 done
+[[ -x /usr/bin/time ]] || wanted+=(time)
 if ((${#wanted[@]})); then
     apt_install "${wanted[@]}"
 fi
