@@ -7,9 +7,9 @@ from pathlib import Path
 from . import BuildError
 
 SCRIPT = """\
+locking disable
 gds readonly false
 drc euclidean on
-addpath {mag_dir}
 load {drc_cell}
 select top cell
 drc style drc(full)
@@ -91,6 +91,8 @@ def run(mag_path, run_dir, tap_path=None):
     if shutil.which("magic") is None:
         raise BuildError("magic is not on PATH")
     mag_path = Path(mag_path).resolve()
+    if not mag_path.is_file():
+        raise BuildError(f"{mag_path}: no such layout")
     run_dir = Path(run_dir).resolve()
     if run_dir.exists():
         shutil.rmtree(run_dir)
@@ -101,11 +103,14 @@ def run(mag_path, run_dir, tap_path=None):
         "spice": run_dir / f"{cell}.spice",
         "lef": run_dir / f"{cell}.lef",
     }
+    # each run reads its own copies, because Magic opens a file that another
+    # process holds as read-only, and then writes its LEF without a header
+    shutil.copy(mag_path, run_dir / mag_path.name)
     drc_cell = cell
     if tap_path is not None and Path(tap_path).resolve() != mag_path:
-        drc_cell = write_row(mag_path, tap_path, run_dir)
-    script = SCRIPT.format(mag_dir=mag_path.parent, cell=cell, drc_cell=drc_cell,
-                           run_dir=run_dir, **outputs)
+        shutil.copy(tap_path, run_dir / Path(tap_path).name)
+        drc_cell = write_row(run_dir / mag_path.name, run_dir / Path(tap_path).name, run_dir)
+    script = SCRIPT.format(cell=cell, drc_cell=drc_cell, run_dir=run_dir, **outputs)
     (run_dir / "run.tcl").write_text(script)
     result = subprocess.run(
         ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(run_dir / "run.tcl")],
