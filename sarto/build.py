@@ -2,7 +2,6 @@ import argparse
 import shutil
 import sys
 from concurrent.futures import ProcessPoolExecutor
-from pathlib import Path
 
 from . import ROOT, BuildError, hdl, magic, netlist, rules as rule_table, sizes as size_table, stick
 from . import template as template_table, verilog

@@ -1,12 +1,11 @@
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import networkx as nx
 
 from . import BuildError
 
 RAIL_NETS = {"n": "VGND", "p": "VPWR"}
-LEFT, RIGHT = "left", "right"
 
 
 @dataclass
@@ -35,18 +34,6 @@ class Island:
     y0: int
     y1: int
     ident: str = ""
-
-
-@dataclass
-class Layout:
-    cell: str
-    width: int
-    height: int
-    rects: list = field(default_factory=list)     # (magic layer, x0, y0, x1, y1)
-    pins: dict = field(default_factory=dict)      # net -> label rect on li1
-    column_x: list = field(default_factory=list)
-    graph: object = None
-    is_tap: bool = False
 
 
 class Compactor:
@@ -81,7 +68,6 @@ class Compactor:
     # --------------------------------------------------------------- diffusion
 
     def build_islands(self):
-        rules, template = self.rules, self.template
         columns = self.stick.columns
         for row in ("n", "p"):
             index = 0
@@ -352,7 +338,7 @@ class Compactor:
         # foreign li1 crossing this column
         foreign = [shape for shape in self.shapes
                    if shape.layer == "li1" and shape.net != net and self.covers(shape, index)
-                   and shape.left <= index <= shape.right and shape.kind in ("horizontal", "vertical")]
+                   and shape.kind in ("horizontal", "vertical")]
         low, high = -10**9, 10**9
         rail = template.rail_li1_width // 2
         if net != RAIL_NETS["n"]:

@@ -335,7 +335,7 @@ def check(kit, template_path):
         ours = lookup(template, key)
         print(f"  {key:<18} kit {show(measured):<14} ours {show(ours)}")
     gate_row = lookup(template, "track_offset") + lookup(template, "track_pitch") * lookup(template, "slots.mid")[0]
-    print(f"  Our diffusion and npc bands differ from the kit's on purpose: the gate-contact row is on the track at")
+    print("  Our diffusion and npc bands differ from the kit's on purpose: the gate-contact row is on the track at")
     print(f"  y = {gate_row:g}, so the P band starts at {lookup(template, 'bands.p')[0]:g} and npc runs to "
           f"{lookup(template, 'bands.npc')[1]:g}.")
 

@@ -1,5 +1,4 @@
 import math
-import shutil
 from pathlib import Path
 
 import pytest
@@ -180,7 +179,7 @@ def test_pin_segments_land_on_the_access_grid(cell, s_template, rules):
 
 def test_mag_coordinates_are_on_the_5nm_grid(s_template, rules, tmp_path):
     parsed, layout = real_cell("inv_4", s_template, rules)
-    path = write_mag(tmp_path / "inv_4.mag", s_template, layout)
+    write_mag(tmp_path / "inv_4.mag", s_template, layout)
     text = (tmp_path / "inv_4.mag").read_text()
     assert "magscale 1 2" in text
     for line in text.splitlines():

@@ -17,7 +17,7 @@ def python():
 
 
 def case(python, kind, folder):
-    gds = Path(folder) / f"case_tap.gds"
+    gds = Path(folder) / "case_tap.gds"
     subprocess.run([python, str(MAKE_GDS), kind, str(gds)], check=True)
     netlist = Path(folder) / "case_tap.spice"
     netlist.write_text(".subckt case_tap VGND VPWR\n.ends\n")
