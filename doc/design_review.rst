@@ -42,7 +42,9 @@ built yet points at its row in ``signoff/pending``.
      - blocks CI on fallback
      - One CDL writer of ours serialises the Hdl21 module and the stand-in alike.
      - ``tests/test_netlist.py``: byte-equal CDL in both modes, and a build with the Hdl21
-       python made unusable writes the committed CDL and reports the stand-in.
+       python made unusable writes the committed CDL and reports the stand-in. A build of a
+       clean clone with ``SARTO_HDL21_PYTHON`` set to a missing python wrote every cell in
+       stand-in mode, and ``signoff run --only rebuilt,lvs`` passed on it.
    * - R5
      - The tap rows asked for 1 ohm, which a C-only extraction can never show.
      - blocks the lock
