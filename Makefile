@@ -3,7 +3,7 @@
 PYTHON ?= .venv/bin/python
 JOBS ?= 4
 TEMPLATES := s
-CELLS_s := tap inv_4 tie
+CELLS_s := tap inv_4 tie xor2_4 xnor2_4
 LIBRARY_VIEWS := cdl lef verilog
 
 export PYTHONPATH := $(CURDIR)

@@ -131,3 +131,43 @@ Found while building
      - blocks a fault
      - The build runs Magic's extraction with capacitance only. Sign-off's pex extracts RC.
      - The contact_to_gate fault in ``signoff run``.
+   * - B4
+     - The tap drew no hvtp. Where a flipped row put a logic cell over a tap beside a logic
+       cell, the hvtp bands met only at a corner on the shared rail, which KLayout reports as
+       hvtp.1 and hvtp.2 (four of each in the abutment array once xor2_4 and xnor2_4 joined).
+     - blocks DRC
+     - The tap takes the logic cells' hvtp band (1.25 to 2.72 um on S), as the kit's
+       tapvpwrvgnd_1 does.
+     - ``signoff run`` abutment on S, and ``test_tap_takes_its_own_implants``.
+   * - B5
+     - A vertical met1 ending on a gate pad left 0.03 um of met1 round its mcon, under m1.5.
+       A pad long in y on n:0 came 0.125 um from the VGND rail, under m1.2.
+     - blocks DRC
+     - Every mcon carries a met1 pad long along its wire (0.29 um along, 0.23 um across).
+     - ``test_mcon_pad_is_long_along_a_vertical_wire``,
+       ``test_mcon_pad_is_long_along_a_horizontal_wire`` and ``signoff run`` drc.
+   * - B6
+     - S has one gate-contact row. In xor2_4 and xnor2_4 each input reaches two gates and the
+       NAND or NOR output a third, so their spans on that row cross.
+     - blocks the cells
+     - A joins its gates on li1 across the core's diffusion (n:1 in xor2_4, p:0 in xnor2_4),
+       B joins its gates over met1 that drops onto both pads, and the NAND or NOR output leaves
+       the core on li1 to the third gate. B's drops take A's access points near them, so A has
+       3 points in xor2_4 and 4 in xnor2_4.
+     - ``signoff run`` drc, lvs and logic, and the ``access`` bench.
+   * - B7
+     - Sign-off refuses a command bench that never reads the extracted netlist it hands over,
+       while the pin-access count is taken over every cell's LEF.
+     - blocks the pin_access row
+     - The checker requires the netlist's cell to be among the LEF files read, with its
+       signal ports equal to its LEF signal pins. The count stays over every LEF file.
+     - ``test_netlist_that_disagrees_with_the_lef_fails`` and
+       ``test_netlist_whose_ports_are_the_lef_pins_is_accepted``.
+   * - B8
+     - The pin-access count takes points one by one (two points a track apart cannot both
+       hold an mcon under ct.2), accepts a lone via pad under m1.6, ignores a neighbouring
+       cell's met1 at the side edges, and gives a met1-only pin no points.
+     - degrades a result
+     - None yet. ``doc/pin_access.rst`` states each limit. The block's router figures
+       (``block_pin_access``) will judge access in a placed block.
+     - Not covered until the block is routed (pending ``sarto:block``).

@@ -48,6 +48,14 @@ What the compactor derives
 - A gate takes a poly contact where a wire of its net crosses its column on a mid slot. A gate
   with no such wire hangs on the poly strap of its nearest contacted gate of the same net.
   Contacted gates of one net on one row are joined by a strap.
-- A met1 wire takes an mcon on each strip bar of its net that it crosses.
+- A met1 wire takes an mcon on each strip bar of its net that it crosses on the strip's own
+  band or the mid band, and on each gate pad of its net that it crosses on the contact row or
+  drops onto at the gate's column.
+- Every mcon has a met1 pad long along its wire: half the cut plus m1.5 along it and half the
+  cut plus m1.4 across it. A pad long across a wire on n:0 or p:2 would come within m1.2 of a
+  rail.
+- Met1 wires 0.23 um wide on neighbouring tracks are 0.11 um apart, under m1.2, so met1 runs
+  that overlap in x need a free track between them. The compactor stops with both stick lines
+  where they would cross.
 - Pins on horizontal wires are stretched until they hold two access points; pins on a column
   move that column onto the access grid (x = 0.23 + 0.46 i um).

@@ -132,18 +132,18 @@ class Compactor:
                 "met1": self.rules.mcon_size // 2 + self.rules.met1_mcon_enclosure}
         self.wires = []
         for wire in self.stick.wires:
-            width = half[wire.layer]
+            width = reach = half[wire.layer]
             if wire.vertical:
                 index = self.column(wire.column, wire.line)
                 ys = [self.template.slot_y(band, slot, self.where(wire.line)) for band, slot in wire.slots]
-                shape = self.at(wire.layer, wire.net, index, width, min(ys) - width, max(ys) + width,
+                shape = self.at(wire.layer, wire.net, index, width, min(ys) - reach, max(ys) + reach,
                                 line=wire.line, kind="vertical")
                 shape.tracks = ys
             else:
                 first = self.column(wire.start, wire.line)
                 last = self.column(wire.end, wire.line)
                 y = self.template.slot_y(*wire.slot, self.where(wire.line))
-                shape = self.add(Shape(wire.layer, wire.net, first, -width, last, width,
+                shape = self.add(Shape(wire.layer, wire.net, first, -reach, last, reach,
                                        y - width, y + width, line=wire.line, kind="horizontal"))
                 shape.tracks = [y]
                 shape.slot = wire.slot
@@ -227,6 +227,9 @@ class Compactor:
             self.at("poly", group, index, pad_x, y - pad_y, y + pad_y, line=column.line, kind="pad")
             self.at("li1", net, index, contact + rules.li_licon_enclosure_end,
                     y - contact, y + contact, line=column.line, kind="pad")
+            via = self.met1_over(net, index, y)
+            if via is not None:
+                self.mcon(net, index, y, via)
         else:
             y = self.contacts[self.strapped[index]][0]
 
@@ -247,6 +250,30 @@ class Compactor:
             top = max(top, island.y1 + rules.poly_endcap)
         stripe = self.at("poly", group, index, half, bottom, top, line=column.line, kind="stripe")
         stripe.gate_islands = islands
+
+    def mcon(self, net, index, y, wire):
+        """An mcon centred on (column, y), with a met1 pad that meets m1.4 across the wire
+        and m1.5 along it."""
+        rules = self.rules
+        half = rules.mcon_size // 2
+        self.at("mcon", net, index, half, y - half, y + half, line=wire.line)
+        across = half + rules.met1_mcon_enclosure
+        along = half + rules.met1_mcon_enclosure_end
+        if wire.kind == "vertical":
+            self.at("met1", net, index, across, y - along, y + along, line=wire.line, kind="pad")
+        else:
+            self.at("met1", net, index, along, y - across, y + across, line=wire.line, kind="pad")
+
+    def met1_over(self, net, index, y):
+        """The met1 wire of net that reaches the point (column index, y), if any."""
+        for wire in self.wires:
+            if wire.net != net or wire.layer != "met1":
+                continue
+            if wire.kind == "horizontal" and wire.tracks[0] == y and self.covers(wire, index):
+                return wire
+            if wire.kind == "vertical" and wire.left == index and min(wire.tracks) <= y <= max(wire.tracks):
+                return wire
+        return None
 
     def _straps(self):
         """Join neighbouring pads of one net on one row, and strapped gates, into one poly."""
@@ -384,9 +411,7 @@ class Compactor:
         for wire in self.wires:
             if wire.net == net and wire.layer == "met1" and wire.kind == "horizontal" \
                     and self.covers(wire, index) and wire.slot[0] in {row, "mid"}:
-                y = wire.tracks[0]
-                half = rules.mcon_size // 2
-                self.at("mcon", net, index, half, y - half, y + half, line=wire.line)
+                self.mcon(net, index, wire.tracks[0], wire)
 
     # -------------------------------------------------------------- constraints
 

@@ -164,7 +164,10 @@ def draw(stick, template, rules, sizes, drop=()):
 def hints(template, layout):
     width = layout["width"]
     if layout["is_tap"]:
-        bands = {"PSDM": template.tap_bands["psdm"], "NSDM": template.tap_bands["nsdm"]}
+        # hvtp runs through the tap as through the kit's, so rows of taps and logic cells
+        # never leave hvtp corners touching across a shared rail
+        bands = {"PSDM": template.tap_bands["psdm"], "NSDM": template.tap_bands["nsdm"],
+                 "HVTP": template.bands["hvtp"]}
     else:
         bands = {"NSDM": template.bands["nsdm"], "PSDM": template.bands["psdm"],
                  "HVTP": template.bands["hvtp"], "NPC": template.bands["npc"]}

@@ -158,7 +158,7 @@ def real_cell(cell, s_template, rules):
     return parsed, draw(parsed, s_template, rules, sizes)
 
 
-@pytest.mark.parametrize("cell", ["inv_4", "tie"])
+@pytest.mark.parametrize("cell", ["inv_4", "tie", "xor2_4", "xnor2_4"])
 def test_pin_segments_land_on_the_access_grid(cell, s_template, rules):
     parsed, layout = real_cell(cell, s_template, rules)
     x = layout["column_x"]
@@ -210,7 +210,9 @@ def test_tap_takes_its_own_implants(s_template, rules, tmp_path):
     # substrate tap under psdm in the lower half, well tap under nsdm in the upper half
     assert "string MASKHINTS_PSDM 0 38 92 195" in text
     assert "string MASKHINTS_NSDM 0 279 92 506" in text
-    assert "MASKHINTS_HVTP" not in text and "MASKHINTS_NPC" not in text
+    # hvtp is the logic cells' band, as in the kit's tap
+    assert "string MASKHINTS_HVTP 0 250 92 544" in text
+    assert "MASKHINTS_NPC" not in text
 
 
 # SLOT FOLDING
@@ -228,3 +230,38 @@ def test_s_folds_the_mid_slots_onto_its_contact_row(s_template, rules):
 def test_folded_wires_that_overlap_in_x_fail(s_template, rules):
     with pytest.raises(BuildError, match="crosses|must cross|share a column"):
         build("folded_overlap", s_template, rules, {"MN": (650, 2), "MP": (975, 2)})
+
+
+# MET1 ON GATES AND STRIPS
+
+def test_met1_drop_takes_an_mcon_on_each_gate_pad(s_template, rules):
+    compactor, x, width = build("met1_gate", s_template, rules, {"MN": (650, 2), "MP": (975, 2)})
+    row = s_template.slot_y("mid", 0, "test")
+    vias = sorted((shape.left, shape.y0, shape.y1) for shape in compactor.shapes if shape.layer == "mcon")
+    half = rules.mcon_size // 2
+    assert vias == [(1, row - half, row + half), (3, row - half, row + half)]
+
+
+def test_mcon_pad_is_long_along_a_vertical_wire(s_template, rules):
+    compactor, x, width = build("met1_gate", s_template, rules, {"MN": (650, 2), "MP": (975, 2)})
+    row = s_template.slot_y("mid", 0, "test")
+    pads = [shape for shape in compactor.shapes if shape.layer == "met1" and shape.kind == "pad"]
+    # across: half the cut plus m1.4; along: half the cut plus m1.5
+    across = rules.mcon_size // 2 + rules.met1_mcon_enclosure
+    along = rules.mcon_size // 2 + rules.met1_mcon_enclosure_end
+    assert (across, along) == (115, 145)
+    assert sorted(shape.left for shape in pads) == [1, 3]
+    for shape in pads:
+        assert (shape.left_offset, shape.right_offset) == (-across, across)
+        assert (shape.y0, shape.y1) == (row - along, row + along)
+
+
+def test_mcon_pad_is_long_along_a_horizontal_wire(s_template, rules):
+    parsed, layout = real_cell("xor2_4", s_template, rules)
+    track = s_template.slot_y("n", 0, "test")
+    pads = [shape for shape in layout["compactor"].shapes
+            if shape.layer == "met1" and shape.kind == "pad" and shape.net == "pull_down"]
+    assert len(pads) == 2
+    for shape in pads:
+        assert (shape.left_offset, shape.right_offset) == (-145, 145)
+        assert (shape.y0, shape.y1) == (track - 115, track + 115)

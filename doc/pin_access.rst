@@ -1,0 +1,57 @@
+Pin access
+==========
+
+A router reaches a cell pin by dropping an mcon onto the pin's li1 from a met1 wire on the
+routing grid. We count, for every signal pin, the grid points where that drop is legal, and the
+specification's ``pin_access`` row holds the least count over every pin of every cell at two or
+more.
+
+The grid is x = 0.23 + 0.46 i and y = 0.17 + 0.34 j um in cell coordinates, taken from the
+template (``grid_x_offset``, ``site_width``, ``track_offset``, ``track_pitch``). Because sites
+are 0.46 um wide and rows are whole multiples of 0.34 um, the grid is the same for every
+placement and flip.
+
+A grid point counts for a pin when:
+
+- a 0.17 um mcon centred on it (ct.1) lies wholly on the union of the pin's li1 rectangles;
+- a met1 pad around that mcon, with m1.4 on all sides and m1.5 on one pair of sides (0.23 x
+  0.29 um, tried long in x and long in y), keeps m1.2 (0.14 um) to every met1 shape of the cell
+  that is not the pin's own: the rails, the other pins and the obstructions.
+
+Spacing is measured square at corners, which is stricter than a Euclidean measure by up to the
+diagonal. Pins with USE SIGNAL or CLOCK are counted. Supply pins and cells with no signal pin
+(the tap) are not.
+
+Running it
+----------
+
+``python -m sarto.access`` reads LEF files and the rule table and prints ``least_points = N``.
+The ``access`` bench of ``signoff/sarto_s.toml`` runs it on the committed LEF in
+``lib/sarto_s/lef`` and on the kit's sky130_fd_sc_hd__xor2_4, xnor2_4 and xor3_4 for comparison,
+and writes every pin's count to ``build/s/report/pin_access.md``. Kit cells never enter the
+least count.
+
+Sign-off hands every command bench the extracted netlist of one cell. The checker requires that
+cell to be among the LEF files read, with its LEF signal pins equal to the netlist's signal
+ports, and fails otherwise. The least count itself is taken over every LEF read.
+
+A missing or garbled LEF, a shape on a layer the reader does not know, a POLYGON it cannot split
+into rectangles and a file with no signal pin all stop the check with an error.
+
+Limits of the count
+-------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - what the count leaves out
+     - effect
+   * - Points are counted one by one. Two points one track apart cannot both hold an mcon,
+       because the cuts would be 0.17 um apart, under ct.2 (0.19 um).
+     - Two points are two choices for the router, not two vias at once.
+   * - A lone via pad is 0.0667 um2, under m1.6 (0.083 um2).
+     - Accepted, because the router's wire adds the area.
+   * - A pad at the cell's left or right edge is not checked against a neighbouring cell's met1.
+     - A neighbour's met1 near the shared edge can take a point away in a block.
+   * - A pin drawn only on met1 has no li1, so it has no points.
+     - The kit's sky130_fd_sc_hd__xor2_4 X counts 0, though a router reaches it on met1.

@@ -1,0 +1,3 @@
+* a cell that no LEF read defines
+.subckt access_elsewhere A VGND VPWR
+.ends

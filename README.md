@@ -6,6 +6,7 @@ high-drive XOR, parity and comparator cells that must stay easy to reach in dens
 
 Each cell is built from source on every run: the netlist from an Hdl21 module, the layout from
 its stick file by our constraint-graph compactor, then Magic for DRC, GDS, extraction and LEF.
+The S library holds inv_4, xor2_4, xnor2_4, tie and tap so far.
 
 ## Commands
 
@@ -25,7 +26,7 @@ failed is listed in `signoff/pending`, each row with its reason.
 
 | configuration | judges |
 | --- | --- |
-| `signoff/sarto_s.toml` | the S library |
+| `signoff/sarto_s.toml` | the S library, with the pin-access count of `python -m sarto.access` as its `access` bench |
 
 ## Tools and packages
 
@@ -40,7 +41,7 @@ package named in the specification was replaced.
 
 | path | holds |
 | --- | --- |
-| `sarto/` | the package: rules, templates, stick parser, compactor, Magic driver, netlist and Verilog writers |
+| `sarto/` | the package: rules, templates, stick parser, compactor, Magic driver, netlist and Verilog writers, pin-access checker |
 | `cells/` | one Hdl21 module and one stick file per cell, and `cells.toml` (ports and functions) |
 | `tech/` | the rule table, the templates and the script that reads the S numbers off the kit's GDS |
 | `sizes/` | finger widths per template and cell |
@@ -48,4 +49,4 @@ package named in the specification was replaced.
 | `benches/` | sign-off benches |
 | `signoff/` | configurations, the locked limits copies and `pending` |
 | `tests/` | pytest tests, `cases/` (our inputs), `fixtures/` (files from elsewhere), `faults/` (planted bugs) |
-| `doc/` | the stick format, templates and the design review |
+| `doc/` | the stick format, templates, pin access, the XOR cells and the design review |
