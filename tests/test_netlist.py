@@ -1,6 +1,7 @@
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -8,7 +9,7 @@ import pytest
 from sarto import hdl, netlist, sizes
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("inv_4", "tie", "tap")
+CELLS = tuple(tomllib.loads((ROOT / "cells" / "cells.toml").read_text()))
 
 
 def committed(cell):
