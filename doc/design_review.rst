@@ -148,12 +148,12 @@ Found while building
        ``test_mcon_pad_is_long_along_a_horizontal_wire`` and ``signoff run`` drc.
    * - B6
      - S has one gate-contact row. In xor2_4 and xnor2_4 each input reaches two gates and the
-       NAND or NOR output a third, so their spans on that row cross.
+       NAND output a third, so their spans on that row cross.
      - blocks the cells
-     - A joins its gates on li1 across the core's diffusion (n:1 in xor2_4, p:0 in xnor2_4),
-       B joins its gates over met1 that drops onto both pads, and the NAND or NOR output leaves
-       the core on li1 to the third gate. B's drops take A's access points near them, so A has
-       3 points in xor2_4 and 4 in xnor2_4.
+     - A joins its gates on li1 on n:1 under the core, B joins its gates over met1 on p:2 that
+       drops onto both pads, and the NAND output leaves the core on li1 on p:1 to the third
+       gate. B's drops and the pull-down node's met1 take A's access points near them, so A
+       has 3 points in both cells.
      - ``signoff run`` drc, lvs and logic, and the ``access`` bench.
    * - B7
      - Sign-off refuses a command bench that never reads the extracted netlist it hands over,
@@ -171,3 +171,13 @@ Found while building
      - None yet. ``doc/pin_access.rst`` states each limit. The block's router figures
        (``block_pin_access``) will judge access in a placed block.
      - Not covered until the block is routed (pending ``sarto:block``).
+   * - B9
+     - xnor2_4 was first built on the dual core, a NOR2 into an AOI21, whose pull-ups are
+       series pairs in both gates, with the AOI driving all four output fingers. A probe with
+       ngspice on the extracted netlists, not kept in the tree, showed it about a fifth slower
+       than xor2_4.
+     - degrades a result
+     - xnor2_4 takes xor2_4's XNOR core and a one-finger inverter before the output inverter,
+       at 0.92 um more width.
+     - Not covered by a committed run until characterisation (pending
+       ``sarto:views:liberty``).

@@ -1,40 +1,41 @@
 XOR2 and XNOR2 of drive 4
 =========================
 
-Both cells put a small two-stage core in front of a four-finger output inverter, the inverter of
-inv_4. The core takes one finger per device at the unit inverter's widths (0.65 um N, 0.975 um
-P), so each input loads two unit gates, where the kit's xor2_4 and xnor2_4 load eight.
+Both cells are built on one XNOR core, a NAND2 into an OAI21, followed by inverters. The core
+takes one finger per device at the unit inverter's widths (0.65 um N, 0.975 um P), so each input
+loads two unit gates, where the kit's xor2_4 and xnor2_4 load eight. The output inverter is
+inv_4's four fingers.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
-     - core
-     - output
+     - after the core (xnor = !((A | B) & !(A & B)))
      - stages, input to output
    * - xor2_4
-     - NAND2 into OAI21: xnor = !((A | B) & !(A & B))
-     - X = !xnor
+     - X = !xnor, four fingers
      - 2 (A, B to the OAI, then the inverter) or 3 (through the NAND)
    * - xnor2_4
-     - NOR2 into AOI21: xor = !((A & B) | !(A | B))
-     - Y = !xor
-     - 2 or 3, as above
+     - xor = !xnor, one finger, then Y = !xor, four fingers
+     - 3 or 4
+
+xnor2_4 adds an inverter rather than taking the dual core (NOR2 into AOI21). The dual core pulls
+up through two series P devices in the NOR and again in the AOI, and the AOI would drive all four
+output fingers. Driving one finger instead, the OAI is quick enough to pay for the extra stage.
 
 Layout on S
 -----------
 
-The NAND (NOR) and the OAI (AOI) share one diffusion, and the output inverter sits past a
-diffusion break, because the OAI's last strip holds its pull-down (pull-up) node. S has a single
-gate-contact row, where every input reaches two gates and the core's first output a third, so
-their spans on that row would cross:
+The NAND and the OAI share one diffusion. Every inverter sits past a diffusion break, because
+the OAI's last strip holds its pull-down node. S has a single gate-contact row, where every
+input reaches two gates and the NAND output a third, so their spans on that row would cross:
 
-- A joins its two gates on li1 across the core: on n:1 in xor2_4 and on p:0 in xnor2_4. Its pin
-  is that wire.
-- B joins its two gates over met1 (p:2 in xor2_4, n:0 in xnor2_4) that drops onto both gate pads.
-  Its pin is a short li1 riser at one of its gates, moved onto the access grid.
-- The NAND (NOR) output leaves the core on li1 (p:1, n:1) and drops onto the third gate.
-- The OAI pull-down (AOI pull-up) node joins its two strips over met1 on the outer track.
+- A joins its two gates on li1 on n:1, under the core. Its pin is that wire.
+- B joins its two gates over met1 on p:2 that drops onto both gate pads. Its pin is a short
+  li1 riser at the NAND's B gate, moved onto the access grid.
+- The NAND output leaves the core on li1 on p:1 and drops onto the OAI's third gate.
+- The OAI pull-down node joins its two strips over met1 on n:0.
+- The OAI output runs on p:0 to the break and drops to the contact row of the next inverter.
 
 Beside the kit
 --------------
@@ -61,16 +62,16 @@ bench of ``signoff run signoff/sarto_s.toml`` on the committed LEF.
      - 40
      - A 7, B 4, X 0 (met1 only)
    * - sarto_s__xnor2_4
-     - 6.44
-     - 17.52
-     - 18
-     - A 4, B 3, Y 6
+     - 7.36
+     - 20.02
+     - 20
+     - A 3, B 3, Y 6
    * - sky130_fd_sc_hd__xnor2_4
      - 10.12
      - 27.53
      - 40
      - A 7, B 5, Y 14
 
-Delay and energy are not characterised yet. The extra stage through the NAND (NOR) makes the
-slowest arc one stage longer than the kit's, which drives its output from the AOI21 (OAI21)
-itself.
+Delay and energy are not characterised yet (pending ``sarto:views:liberty``). The kit's cells
+drive their outputs from the AOI21 (xor2_4) or OAI21 (xnor2_4) itself, with four times our input
+load, so from an ideal input ramp we expect them to be quicker than ours.

@@ -265,3 +265,13 @@ def test_mcon_pad_is_long_along_a_horizontal_wire(s_template, rules):
     for shape in pads:
         assert (shape.left_offset, shape.right_offset) == (-145, 145)
         assert (shape.y0, shape.y1) == (track - 115, track + 115)
+
+
+def test_met1_on_the_contact_row_takes_an_mcon_on_each_pad_it_crosses(s_template, rules):
+    compactor, x, width = build("met1_row", s_template, rules, {"MN": (650, 2), "MP": (975, 2)})
+    row = s_template.slot_y("mid", 0, "test")
+    vias = sorted(shape.left for shape in compactor.shapes if shape.layer == "mcon")
+    assert vias == [1, 3]
+    pads = [shape for shape in compactor.shapes if shape.layer == "met1" and shape.kind == "pad"]
+    # a pad long in x, along the wire
+    assert {(shape.left_offset, shape.y0, shape.y1) for shape in pads} == {(-145, row - 115, row + 115)}
