@@ -1,4 +1,5 @@
-from sarto.hdl import h, nfet, pfet_hvt
+from sarto.gates import inverter, xnor_core
+from sarto.hdl import h
 
 
 def xnor2_4(sizes):
@@ -11,32 +12,8 @@ def xnor2_4(sizes):
     cell.VPWR = h.Inout()
     cell.Y = h.Output()
 
-    cell.nand = h.Signal()
-    cell.nand_stack = h.Signal()
-    cell.xnor = h.Signal()
-    cell.pull_down = h.Signal()
-    cell.pull_up = h.Signal()
+    xnor = xnor_core(cell, sizes)
     cell.xor = h.Signal()
-
-    # NAND2
-    cell.MNNAND_A = nfet(sizes["MNNAND_A"])(d=cell.nand, g=cell.A, s=cell.nand_stack, b=cell.VNB)
-    cell.MNNAND_B = nfet(sizes["MNNAND_B"])(d=cell.nand_stack, g=cell.B, s=cell.VGND, b=cell.VNB)
-    cell.MPNAND_A = pfet_hvt(sizes["MPNAND_A"])(d=cell.nand, g=cell.A, s=cell.VPWR, b=cell.VPB)
-    cell.MPNAND_B = pfet_hvt(sizes["MPNAND_B"])(d=cell.nand, g=cell.B, s=cell.VPWR, b=cell.VPB)
-
-    # OAI21: xnor = !((A | B) & nand)
-    cell.MNOAI_A = nfet(sizes["MNOAI_A"])(d=cell.xnor, g=cell.A, s=cell.pull_down, b=cell.VNB)
-    cell.MNOAI_B = nfet(sizes["MNOAI_B"])(d=cell.xnor, g=cell.B, s=cell.pull_down, b=cell.VNB)
-    cell.MNOAI_C = nfet(sizes["MNOAI_C"])(d=cell.pull_down, g=cell.nand, s=cell.VGND, b=cell.VNB)
-    cell.MPOAI_A = pfet_hvt(sizes["MPOAI_A"])(d=cell.xnor, g=cell.A, s=cell.pull_up, b=cell.VPB)
-    cell.MPOAI_B = pfet_hvt(sizes["MPOAI_B"])(d=cell.pull_up, g=cell.B, s=cell.VPWR, b=cell.VPB)
-    cell.MPOAI_C = pfet_hvt(sizes["MPOAI_C"])(d=cell.xnor, g=cell.nand, s=cell.VPWR, b=cell.VPB)
-
-    # middle inverter
-    cell.MNMID = nfet(sizes["MNMID"])(d=cell.xor, g=cell.xnor, s=cell.VGND, b=cell.VNB)
-    cell.MPMID = pfet_hvt(sizes["MPMID"])(d=cell.xor, g=cell.xnor, s=cell.VPWR, b=cell.VPB)
-
-    # output stage
-    cell.MNOUT = nfet(sizes["MNOUT"])(d=cell.Y, g=cell.xor, s=cell.VGND, b=cell.VNB)
-    cell.MPOUT = pfet_hvt(sizes["MPOUT"])(d=cell.Y, g=cell.xor, s=cell.VPWR, b=cell.VPB)
+    inverter(cell, sizes, "MID", xnor, cell.xor)
+    inverter(cell, sizes, "OUT", cell.xor, cell.Y)
     return cell

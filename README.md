@@ -41,7 +41,7 @@ package named in the specification was replaced.
 
 | path | holds |
 | --- | --- |
-| `sarto/` | the package: rules, templates, stick parser, compactor, Magic driver, netlist and Verilog writers, pin-access checker |
+| `sarto/` | the package: rules, templates, stick parser, compactor, Magic driver, netlist and Verilog writers, shared gate netlists, pin-access checker |
 | `cells/` | one Hdl21 module and one stick file per cell, and `cells.toml` (ports and functions) |
 | `tech/` | the rule table, the templates and the script that reads the S numbers off the kit's GDS |
 | `sizes/` | finger widths per template and cell |
