@@ -1,16 +1,9 @@
-from sarto.gates import inverter, xnor_core
+from sarto.gates import inverter, row_cell, xnor_core
 from sarto.hdl import h
 
 
 def xnor2_4(sizes):
-    cell = h.Module(name="xnor2_4")
-    cell.A = h.Input()
-    cell.B = h.Input()
-    cell.VGND = h.Inout()
-    cell.VNB = h.Inout()
-    cell.VPB = h.Inout()
-    cell.VPWR = h.Inout()
-    cell.Y = h.Output()
+    cell = row_cell("xnor2_4", inputs=("A", "B"), outputs=("Y",))
 
     xnor = xnor_core(cell, sizes)
     cell.xor = h.Signal()

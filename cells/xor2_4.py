@@ -1,16 +1,8 @@
-from sarto.gates import inverter, xnor_core
-from sarto.hdl import h
+from sarto.gates import inverter, row_cell, xnor_core
 
 
 def xor2_4(sizes):
-    cell = h.Module(name="xor2_4")
-    cell.A = h.Input()
-    cell.B = h.Input()
-    cell.VGND = h.Inout()
-    cell.VNB = h.Inout()
-    cell.VPB = h.Inout()
-    cell.VPWR = h.Inout()
-    cell.X = h.Output()
+    cell = row_cell("xor2_4", inputs=("A", "B"), outputs=("X",))
 
     xnor = xnor_core(cell, sizes)
     inverter(cell, sizes, "OUT", xnor, cell.X)

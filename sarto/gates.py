@@ -1,5 +1,19 @@
 from sarto.hdl import h, nfet, pfet_hvt
 
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+
+
+def row_cell(name, inputs=(), outputs=()):
+    """A module with its ports in library order: inputs, the kit's four supplies, outputs."""
+    cell = h.Module(name=name)
+    for port in inputs:
+        setattr(cell, port, h.Input())
+    for port in SUPPLIES:
+        setattr(cell, port, h.Inout())
+    for port in outputs:
+        setattr(cell, port, h.Output())
+    return cell
+
 
 def xnor_core(cell, sizes):
     """Add a NAND2 into an OAI21 on the cell's A and B; returns the net xnor = !(A ^ B).
