@@ -12,7 +12,7 @@ export OMP_NUM_THREADS := 1
 SETUP := .venv/.sarto-setup
 TIMED = /usr/bin/time -f "time of $@: %e s wall, %U s user, %S s system"
 
-.PHONY: all setup lib views test check signoff clean $(TEMPLATES:%=lib-%)
+.PHONY: all setup lib views test test-sizer sizing sizing-check check signoff clean $(TEMPLATES:%=lib-%)
 
 all: lib
 
@@ -41,10 +41,28 @@ views: lib
 test: $(SETUP)
 	$(TIMED) $(PYTHON) -m pytest -q tests
 
+# The sizer's own tests, which the sizer_least_delay fault runs alone.
+test-sizer: $(SETUP)
+	$(PYTHON) -m pytest -q tests/test_stages.py tests/test_effort.py tests/test_spice_measurements.py
+
+# Logical-effort sweep of the central cells: rewrites sizes/<template>/, the
+# record beside them and doc/sizing_<template>.rst, then the committed views.
+sizing: $(SETUP)
+	for template in $(TEMPLATES); do \
+	  $(TIMED) $(PYTHON) -m sarto.sizer sweep --template $$template --jobs $(JOBS) || exit 1; \
+	done
+	$(MAKE) views
+
+# Each committed sizing point simulated again; fails when a delay moved.
+sizing-check: $(SETUP)
+	for template in $(TEMPLATES); do \
+	  $(TIMED) $(PYTHON) -m sarto.sizer check --template $$template --jobs $(JOBS) || exit 1; \
+	done
+
 signoff: lib
 	$(TIMED) signoff run signoff/sarto_s.toml
 
-check: test signoff
+check: test sizing-check signoff
 
 clean:
 	rm -rf build

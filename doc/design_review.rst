@@ -68,7 +68,7 @@ built yet points at its row in ``signoff/pending``.
      - A 5 nm width snap makes the LM objective flat to scipy's default step.
      - degrades a result
      - The step is at least 0.1 um and a zero Jacobian stops the fit.
-     - Not built yet (pending ``sarto:sizer``).
+     - Not built yet (pending ``sarto:sizer:levenberg_marquardt``).
    * - R9
      - T's middle band holds two poly-contact rows, not three.
      - minor
@@ -181,3 +181,38 @@ Found while building
        at 0.92 um more width.
      - Not covered by a committed run until characterisation (pending
        ``sarto:views:liberty``).
+   * - D1
+     - The sizer's input sweep steps by the least finger width, but on S each core device has
+       one finger, which the band holds to 0.65 um N. The sweep of xor2_4 and xnor2_4 has four
+       points, and the band bounds the widths while the sensitivity is still -62 % and -24 %.
+     - degrades a result
+     - None in the sizer: the report says that the band, not the delay, bounds the widths, and
+       names the width that logical effort asks. More fingers need a new stick; T's bands are
+       wider.
+     - ``doc/sizing_s.rst`` from ``make sizing``; ``make sizing-check`` in CI.
+   * - D2
+     - A unit inverter at the least widths (0.42 um N and P) as the output stage's unit would
+       give a drive-4 cell 1.68 um of pull-up, under half of the kit's drive-4 cells.
+     - degrades a result
+     - The calibration inverter keeps the least widths. The load and the output stage use the
+       kit's inv_1 held to the template's bands (0.65 and 0.975 um on S).
+     - ``test_unit_inverter_is_the_kits_inv_1_held_to_the_s_bands``.
+   * - D3
+     - The load inverters shared the cell's supply, so their crowbar current went into the
+       cell's energy (inv_4: 237 fJ a cycle, against 142 fJ on a supply of their own).
+     - degrades a result
+     - The loads have their own supply.
+     - ``test_inv_4_energy_per_cycle_is_near_its_load_charged_to_the_rail``, against C V^2 of
+       the load.
+   * - D4
+     - A pin on a horizontal wire of one column crashed the compactor with a KeyError instead
+       of stopping with the pin's stick line.
+     - minor
+     - The pin's left edge is taken from the node being placed.
+     - ``test_pin_on_a_one_column_wire_fails_with_its_line``.
+   * - D5
+     - The deck writer turned ``~`` into ``1^``, which Python binds looser than ``&``, so
+       ``~A & B`` read as ``~(A & B)`` and would have given a wrong output edge for such a cell.
+     - minor
+     - Python's own ``~`` is used, whose lowest bit is the inverse.
+     - ``test_not_binds_tighter_than_and`` in ``tests/test_spice_measurements.py``.

@@ -4,7 +4,8 @@ XOR2 and XNOR2 of drive 4
 Both cells are built on one XNOR core, a NAND2 into an OAI21, followed by inverters. The core
 takes one finger per device at the unit inverter's widths (0.65 um N, 0.975 um P), so each input
 loads two unit gates, where the kit's xor2_4 and xnor2_4 load eight. The output inverter is
-inv_4's four fingers.
+inv_4's four fingers. These are the sizer's widths: on S its sweep reaches the band's widest
+finger before the delay saturates (``doc/sizing.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -72,6 +73,7 @@ bench of ``signoff run signoff/sarto_s.toml`` on the committed LEF.
      - 40
      - A 7, B 5, Y 14
 
-Delay and energy are not characterised yet (pending ``sarto:views:liberty``). The kit's cells
-drive their outputs from the AOI21 (xor2_4) or OAI21 (xnor2_4) itself, with four times our input
+Delay and energy are not characterised yet (pending ``sarto:views:liberty``). The sizing report
+gives each cell's delay into 16 unit inverters from an ideal 100 ps ramp (``doc/sizing_s.rst``).
+The kit's cells drive their outputs from the AOI21 (xor2_4) or OAI21 (xnor2_4) itself, with four times our input
 load, so from an ideal input ramp we expect them to be quicker than ours.

@@ -16,15 +16,19 @@ def folders(template):
     return {name: base / name for name in ("mag", "cdl", "lef", "gds", "verilog", "report", "run")}
 
 
-def layout(template_name, cell, drop=()):
-    """Stick to .mag; returns the drawn layout."""
+def layout(template_name, cell, drop=(), sizes=None, mag_dir=None, stick_file=None, ports=None):
+    """Stick to .mag; returns the drawn layout.
+
+    By default the widths come from the sizes file and the .mag goes to the template's build
+    folder; the sizer passes its own widths ({device: (nm, fingers)}), folder and stick."""
     template = template_table.load(template_name)
     rules = rule_table.load()
-    sizes = size_table.load_nm(template_name, cell)
-    parsed = stick.parse(stick.stick_path(cell), {name: (width, fingers)
-                                                  for name, (width, fingers) in sizes.items()})
-    drawn = draw(parsed, template, rules, sizes)
-    write_mag(folders(template_name)["mag"] / f"{cell_name(template, cell)}.mag", template, drawn)
+    if sizes is None:
+        sizes = size_table.load_nm(template_name, cell)
+    parsed = stick.parse(stick_file or stick.stick_path(cell), sizes)
+    drawn = draw(parsed, template, rules, sizes, drop, ports)
+    folder = folders(template_name)["mag"] if mag_dir is None else mag_dir
+    write_mag(folder / f"{cell_name(template, parsed.cell)}.mag", template, drawn)
     return drawn
 
 

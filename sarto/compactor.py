@@ -537,7 +537,8 @@ class Compactor:
             for before in self.graph.predecessors(node):
                 value = max(value, x[before] + self.graph.edges[before, node]["weight"])
             for pin, segment in segments.get(node, ()):
-                left_edge = x[segment.left] + segment.left_offset
+                left = value if segment.left == node else x[segment.left]
+                left_edge = left + segment.left_offset
                 first = offset + pitch * math.ceil((left_edge + half - offset) / pitch)
                 if segment.left == segment.right and \
                         value + segment.right_offset < first + pitch + half:

@@ -51,8 +51,10 @@ def load_ports(cell):
     return entry["ports"], set(entry["inputs"]), set(entry["outputs"])
 
 
-def draw(stick, template, rules, sizes, drop=()):
-    """Compact a stick on a template and return the cell's drawn layout."""
+def draw(stick, template, rules, sizes, drop=(), ports=None):
+    """Compact a stick on a template and return the cell's drawn layout.
+
+    ports is (ports, inputs, outputs) for a cell outside cells/cells.toml."""
     compactor, column_x, width = compact(stick, template, rules, sizes, drop)
     height = template.height
     layers = {name: [] for name in ORDER}
@@ -122,7 +124,7 @@ def draw(stick, template, rules, sizes, drop=()):
     final["pwell"] = layers["pwell"]
 
     # labels
-    ports, inputs, outputs = load_ports(stick.cell)
+    ports, inputs, outputs = ports or load_ports(stick.cell)
     labels = []
     pin_rects = {}
     for pin in stick.pins:

@@ -86,6 +86,14 @@ def test_unknown_device_fails(tmp_path):
 
 # COMPACTION
 
+def test_pin_on_a_one_column_wire_fails_with_its_line(tmp_path, s_template, rules):
+    path = tmp_path / "one_column_pin.stick"
+    path.write_text((CASES / "three_column.stick").read_text() + "pin A mid:0\n")
+    parsed = stick.parse(path)
+    with pytest.raises(BuildError, match="one_column_pin.stick:12: pin A spans one column"):
+        compact(parsed, s_template, rules, {"MN": (650, 1), "MP": (975, 1)})
+
+
 def test_three_columns_match_a_hand_calculation(s_template, rules):
     compactor, x, width = build("three_column", s_template, rules, {"MN": (650, 1), "MP": (975, 1)})
 

@@ -1,0 +1,182 @@
+Sizing
+======
+
+The sizer sets the finger widths of the central cells on each template by logical effort, after
+"A comprehensive comparison between LE and LM-based methodologies for optimisation of digital
+circuits" (sections 2.2 and 2.4, and its appendix on calibration). Every point it tries is
+compacted from the cell's stick, extracted by Magic and simulated in ngspice, so the delays
+include the template's own parasitics. The stick keeps each device's finger count, and the sizer
+sets only finger widths, between the least model width (0.42 um) and the widest finger that the
+template's band holds. The Levenberg-Marquardt study of the paper comes later (pending
+``sarto:sizer:levenberg_marquardt``).
+
+``make sizing`` runs the whole study and rewrites ``sizes/<template>/`` for inv_4, xor2_4 and
+xnor2_4, the record ``sizes/<template>/sizing.toml`` and the report ``doc/sizing_<template>.rst``,
+and then the committed views. tie and tap keep their hand-written least widths. CI runs
+``make sizing-check``, which simulates each committed point again and fails when its delay has
+moved by more than 2 %, or when the fitted FO4 delay lies more than 10 % from a fanout-4 chain.
+
+Two inverters
+-------------
+
+Both are sizing aids drawn from ``cells/aids/inverter.stick``, never library cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - inverter
+     - N finger (um)
+     - P finger (um)
+     - use
+   * - calibration inverter
+     - 0.42
+     - 0.42
+     - tau and p_inv, from fanouts 1 to 8 of itself
+   * - unit inverter
+     - 0.65
+     - the kit's 1.0, held to the P band (0.975 on S)
+     - the load: a drive-k cell drives 4 k of them, and its output stage is k of them
+
+The unit inverter is the kit's ``sky130_fd_sc_hd__inv_1``, so a drive-4 cell drives like the
+kit's drive-4 cells. The calibration fit is the straight line d = tau (h + p_inv) through the
+mean of the rising and falling delays at fanouts 1 to 8, where each fanout's input is shaped by a
+copy of the inverter at the same fanout. The FO4 delay tau (4 + p_inv) is then compared with the
+third stage of a separate chain of five inverters at fanout 4.
+
+Critical paths
+--------------
+
+``cells/paths.toml`` declares each cell's critical path as stages with g, p and their devices (the
+IDVs). Devices on no path (the DDVs) take the least width. The stages are sized by one of three
+rules:
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - widths
+   * - input
+     - N fingers at the swept width, P at the unit inverter's P/N ratio (1.5). Input stages
+       share one diffusion in the stick, so they share the width.
+   * - effort
+     - equal stage effort between the last input stage and the drive stage, clipped to the band
+   * - drive
+     - held at the unit inverter, one finger per unit of drive
+
+Our gates are not sized as logical effort would size them: every N finger of a stage has one width
+and every P finger another, at the unit inverter's ratio. Their g and p are therefore taken from
+the stack depth of each edge against the unit inverter and averaged over rise and fall:
+
+.. list-table::
+   :header-rows: 1
+
+   * - gate, input on the path
+     - g falling
+     - g rising
+     - g
+     - p (output diffusion over the inverter's)
+   * - INV
+     - 1
+     - 1
+     - 1
+     - 1
+   * - NAND2, A (two N in series)
+     - 2
+     - 1
+     - 1.5
+     - (1 + 2 x 1.5) / (1 + 1.5) = 1.6
+   * - OAI21, the NAND's output (C in series with A or B; P alone)
+     - 2
+     - 1
+     - 1.5
+     - (2 + 2 x 1.5) / (1 + 1.5) = 2.0
+
+The declared path of xor2_4 and xnor2_4 runs from A through the NAND into the OAI's third input,
+because it has one stage more than the direct path into the OAI.
+
+Sweep and upper bound
+---------------------
+
+The input capacitance, taken as the gate width that the input pin sees on the input stages, starts
+at the least finger width and grows by the least finger width (0.42 um) at each step, snapped to
+5 nm. The last point is the widest that the band holds. The load is 4 k unit inverters, each with
+its output open and on a supply of its own, so that the measured energy is the cell's. Inputs are
+ideal ramps of 100 ps rail to rail, the slope of the paper's test bench.
+
+A point's delay is the worse of its slowest rising and slowest falling arc, over every input and
+every state of the other inputs. Its energy per cycle is the charge from VPWR over the whole
+pattern times VDD, divided by half the number of output edges. Its input capacitance is the charge
+that the input source delivers on the rising edges of the declared input, over VDD.
+
+The delay sensitivity at point i is S_i = (D_i - D_{i-1}) / (C_i - C_{i-1}) x C_i / D_i, the
+backward difference of the paper's equation 10 with C as input gate width. The upper bound and
+the committed point is the first point where S_i has risen to -2 %. When no point gets there, the
+band bounds the widths and the widest point is committed. inv_4 has one stage, so its N fingers are
+held at the unit inverter's and its P width is swept alone, and the point of least worse delay is
+committed.
+
+Stage count
+-----------
+
+The stage count follows the lecture "Optimizing the Stages for a General Circuit". For a path
+effort F = G H, the best count is N-hat = ln F / ln 3.59, and the whole count N is the one of least
+delay ratio among those whose stage effort F^(1/N) lies within 2.4 to 6. The delay ratio against
+N-hat stages is (x / 4.59) (1 + 3.59^(1/x)) at x = N / N-hat. The report lists F, N-hat, N and the
+stage effort of each central cell, beside the stage count that its stick draws.
+
+Checks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - what
+     - how
+     - where
+   * - worse of rise and fall, slowest arc, least delay
+     - unequal values in both orders
+     - ``tests/test_spice_measurements.py``, ``tests/test_sizer.py``; the ``sizer_least_delay``
+       fault
+   * - the -2 % crossing
+     - -2.01 % and -1.99 % on each side of the bound, and exactly at it
+     - ``tests/test_effort.py``
+   * - ngspice measurements
+     - a missing, garbled, doubled or non-converged value fails with the deck's name, and one
+       real ngspice run with a measure it cannot make
+     - ``tests/test_spice_measurements.py``, ``tests/test_sizer.py``
+   * - the tau fit
+     - a synthetic straight line; the fitted FO4 against a fanout-4 chain within 10 %
+     - ``tests/test_effort.py``; ``make sizing`` and ``make sizing-check``
+   * - stage count
+     - F = 64 and the four delay ratios of the lecture
+     - ``tests/test_stages.py``
+   * - energy and input capacitance
+     - inv_4's committed figures against C V^2 of its load and against its gate area times the
+       oxide capacitance
+     - ``tests/test_sizer.py``
+   * - committed delays
+     - simulated again, within 2 %
+     - ``make sizing-check`` in CI
+   * - logical effort against simulation, and the sizing extraction against ``signoff
+       extract``
+     - reported at xor2_4's committed point, as figures and not pass marks
+     - ``doc/sizing_<template>.rst``
+
+Findings on S
+-------------
+
+From ``make sizing`` on template S (``doc/sizing_s.rst``):
+
+- The S bands bound every swept width before the delay saturates. At the widest point the
+  sensitivity is still -62 % for xor2_4 and -24 % for xnor2_4, so the committed widths are the
+  band's widest fingers, which were also the hand-written widths before.
+- Logical effort asks 1.06 um of N finger for xnor2_4's middle inverter, where S holds 0.65 um.
+  More fingers in the core and the middle inverter would need a new stick, and template T's wider
+  bands give the same cells more room.
+- xnor2_4, with its extra inverter, is quicker than xor2_4 at the same load (316 against 334 ps),
+  because its OAI drives one finger and not four.
+- Logical effort, with tau from the calibration inverter, predicts xor2_4 24 % slower than the
+  simulation gives. The paper reports about 10 % for gates sized by logical effort. Our gates are
+  not, and the calibration inverter's P/N ratio of 1 differs from the cells' 1.5.
+- On the netlist that ``signoff extract`` writes, with resistance, xor2_4 is 7.5 % slower than on
+  the sizing extraction, which has capacitance only.
