@@ -95,6 +95,9 @@ def write(study, paths, devices):
         if crossed is None:
             lines += [f"{cell} has one stage, so nothing is swept but its P to N ratio: its N fingers are "
                       f"held at the unit inverter's, and the P width of least worse delay is committed.", ""]
+            if all(p["rise"] > p["fall"] for p in points) and index == len(points) - 1:
+                lines += ["The rise is the worse edge at every point, so the band's widest P finger is "
+                          "the quickest.", ""]
         elif crossed:
             lines += [f"The sensitivity rises to {effort.SENSITIVITY_BOUND * 100:.0f} % at point {index}, "
                       "which is the upper bound and the committed point.", ""]

@@ -3,7 +3,7 @@ import tomllib
 
 import pytest
 
-from sarto import ROOT, decks, ngspice, sizer, sizes
+from sarto import ROOT, decks, effort, ngspice, sizer, sizes, sizing_report
 from sarto.ngspice import SimulationError
 from sarto.sizer import SizerError
 
@@ -153,3 +153,54 @@ def test_inv_4_input_capacitance_is_near_its_gate_area_times_oxide_capacitance()
     hand = area * oxide
     # overlap and Miller charge add to the channel, never double it
     assert hand < RECORD["inv_4"]["input_capacitance"] < 1.5 * hand
+
+
+# REPORT
+
+def study_of(paths, devices, n_width):
+    """A study with one point a cell at n_width nm of input N finger, figures made up."""
+    results, chosen = {}, {}
+    for cell in sizer.SIZED_CELLS:
+        path = paths[cell]
+        if any(stage.size == "input" for stage in path.stages):
+            widths, asked = effort.size(path, devices[cell], n_width=n_width)
+        else:
+            widths, asked = effort.size(path, devices[cell], p_width=975)
+        full = sizer.full_widths(devices[cell], widths)
+        results[cell] = [{"widths": full, "asked": asked, "gate_width": 1000, "rise": 3e-10,
+                          "fall": 2e-10, "delay": 3e-10, "energy": 2e-13, "input_capacitance": 4e-15,
+                          "drc": 0}]
+        chosen[cell] = (0, None if cell == "inv_4" else False)
+    fanouts = [{"fanout": h, "rise": 3e-11 * h, "fall": 2e-11 * h, "mean": 2.5e-11 * h} for h in range(1, 9)]
+    return {"template": "s", "command": "make sizing", "date": "today",
+            "versions": {"ngspice": "ngspice-45", "magic": "8.3"},
+            "calibration": {"tau": 2.5e-11, "p_inv": 0.8, "fo4_fitted": 1.2e-10, "fo4_chain": 1.25e-10,
+                            "fanouts": fanouts},
+            "aid_drc": {"calibration_inverter": 0, "unit_inverter": 0}, "aid_least": 420,
+            "compared_cell": "xor2_4", "unit": {"nfet": 650, "pfet": 975}, "most": {"nfet": 650, "pfet": 975},
+            "results": results, "chosen": chosen,
+            "signoff_point": {"rise": 3.1e-10, "fall": 2.1e-10, "delay": 3.1e-10}}
+
+
+def test_report_lists_a_cell_whose_drawn_stage_effort_is_outside_the_range():
+    paths = effort.load_paths()
+    devices = {cell: sizer.cell_devices("s", cell) for cell in sizer.SIZED_CELLS}
+    # xnor2_4 at the widest core: F = 1.5 x 1.5 x 26000 / 1625 = 36 over four stages, 2.45 each
+    text = sizing_report.write(study_of(paths, devices, 650), paths, devices)
+    assert "Every cell's drawn stage effort lies within 2.4 to 6." in text
+
+    # inv_4 declared as two inverters in a row: F = 26000 / 6500 = 4 over two stages, 2.0 each
+    two_stages = dict(paths)
+    inverter = paths["inv_4"].stages[0]
+    first = effort.Stage("INV", 1.0, 1.0, "A", ("MN", "MP"), "input")
+    two_stages["inv_4"] = effort.CriticalPath("inv_4", 4, (first, inverter))
+    text = sizing_report.write(study_of(two_stages, devices, 650), two_stages, devices)
+    assert "Cells whose drawn stage effort lies outside 2.4 to 6: inv_4." in text
+
+
+def test_report_names_the_band_when_the_sweep_never_saturates():
+    paths = effort.load_paths()
+    devices = {cell: sizer.cell_devices("s", cell) for cell in sizer.SIZED_CELLS}
+    text = sizing_report.write(study_of(paths, devices, 650), paths, devices)
+    assert "the band, and not the delay, bounds the widths" in text
+    assert "The rise is the worse edge at every point" in text

@@ -16,7 +16,7 @@ extracted layout (`doc/sizing.rst`). The S library holds inv_4, xor2_4, xnor2_4,
 | `make` | sets up the venvs on a fresh machine, then builds the libraries into `build/` |
 | `make check` | the same set-up, then the tests, `make sizing-check`, the build and `signoff run` on each configuration |
 | `make views` | copies the built LEF, CDL and Verilog over the committed ones in `lib/` |
-| `make sizing` | the sizer's calibration and sweep: rewrites `sizes/`, its record and `doc/sizing_<template>.rst`, then the views (about 1 minute on 8 cores) |
+| `make sizing` | the sizer's calibration and sweep: rewrites `sizes/`, its record and `doc/sizing_<template>.rst`, then the views (77 s of wall time and 5 CPU minutes with `JOBS=8`, run of 2026-12-20) |
 | `make sizing-check` | simulates each committed sizing point again; part of `make check` |
 
 CI runs `.ci/run`, which calls `make check`, prints `signoff/pending` and the time of each stage.
