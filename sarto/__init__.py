@@ -1,5 +1,6 @@
 """Sarto: stick diagrams compacted into SKY130 standard cells on row templates."""
 
+import os
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -7,3 +8,14 @@ ROOT = Path(__file__).resolve().parent.parent
 
 class BuildError(Exception):
     """A build input is wrong; the message names the file and line."""
+
+
+def kit_file(relative, what, error=BuildError):
+    """A file of the sky130A kit under $PDK_ROOT; raises error when it is not there."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise error("PDK_ROOT is not set")
+    path = Path(root) / "sky130A" / relative
+    if not path.is_file():
+        raise error(f"{path}: {what} not found")
+    return path

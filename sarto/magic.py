@@ -1,10 +1,9 @@
-import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
-from . import BuildError
+from . import BuildError, kit_file
 
 SCRIPT = """\
 locking disable
@@ -35,13 +34,7 @@ quit -noprompt
 
 
 def magicrc():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BuildError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not path.exists():
-        raise BuildError(f"{path}: Magic start-up file not found")
-    return path
+    return kit_file("libs.tech/magic/sky130A.magicrc", "Magic start-up file")
 
 
 ROW = """\

@@ -5,6 +5,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from . import kit_file
+
 SPICEINIT = """\
 set ngbehavior=hsa
 set ng_nomodcheck
@@ -20,13 +22,7 @@ class SimulationError(RuntimeError):
 
 
 def model_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimulationError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise SimulationError(f"{path}: model library not found")
-    return path
+    return kit_file("libs.tech/combined/sky130.lib.spice", "model library", SimulationError)
 
 
 def parse(deck, log, names):

@@ -204,3 +204,17 @@ def test_report_names_the_band_when_the_sweep_never_saturates():
     text = sizing_report.write(study_of(paths, devices, 650), paths, devices)
     assert "the band, and not the delay, bounds the widths" in text
     assert "The rise is the worse edge at every point" in text
+
+
+# KIT FILES
+
+def test_model_library_without_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SimulationError, match="PDK_ROOT is not set"):
+        ngspice.model_library()
+
+
+def test_model_library_under_a_kit_without_it_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(SimulationError, match="sky130.lib.spice: model library not found"):
+        ngspice.model_library()
