@@ -2,9 +2,10 @@
 
 PYTHON ?= .venv/bin/python
 JOBS ?= 4
-TEMPLATES := s
+TEMPLATES := s t
 CELLS_s := tap inv_4 tie xor2_4 xnor2_4
-LIBRARY_VIEWS := cdl lef verilog
+CELLS_t := tap inv_4 tie xor2_4 xnor2_4
+LIBRARY_VIEWS := cdl lef tlef verilog
 
 export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1
@@ -29,9 +30,11 @@ $(TEMPLATES:%=lib-%): lib-%: $(SETUP)
 	$(TIMED) $(PYTHON) -m sarto.build --template $* --jobs $(JOBS) $(CELLS_$*)
 
 # Copy the built views over the committed ones; sign-off holds them equal.
+# Only a template on a site of its own has a tlef.
 views: lib
 	for template in $(TEMPLATES); do \
 	  for view in $(LIBRARY_VIEWS); do \
+	    [ -d build/$$template/$$view ] && [ -n "$$(ls build/$$template/$$view)" ] || continue; \
 	    mkdir -p lib/sarto_$$template/$$view; \
 	    rm -f lib/sarto_$$template/$$view/*; \
 	    cp build/$$template/$$view/* lib/sarto_$$template/$$view/; \
@@ -60,7 +63,9 @@ sizing-check: $(SETUP)
 	done
 
 signoff: lib
-	$(TIMED) signoff run signoff/sarto_s.toml
+	for template in $(TEMPLATES); do \
+	  $(TIMED) signoff run signoff/sarto_$$template.toml || exit 1; \
+	done
 
 check: test sizing-check signoff
 

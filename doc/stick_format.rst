@@ -35,9 +35,10 @@ fingers of one diffusion share a width. P and N gates of one column share their 
 poly line.
 
 Slots are named by band and index (``n:0``, ``mid:1``, ``p:2``). Each template maps them to
-tracks of the routing grid (y = 0.17 + 0.34 k um). A template may map several slots to one
-track, as S does with its one contact row, and the compactor then holds the shapes on that
-track apart in x.
+tracks of the routing grid (y = 0.17 + 0.34 k um). Both templates have slots n:0 to n:3, mid:0
+to mid:2 and p:0 to p:5. S maps several slots to one track (its one contact row, and the n and
+p slots that T alone has room for), and the compactor then holds the shapes on that track
+apart in x. A slot past the last one stops the build with its stick line.
 
 What the compactor derives
 --------------------------
@@ -45,15 +46,18 @@ What the compactor derives
 - A strip is contacted when its net is the row's rail (VGND in N, VPWR in P) or when a wire of
   its net crosses its column on its own band or the mid band. Its li1 bar reaches from its
   contacts to those wires, and its contacts fill the room that other nets' li1 leaves.
-- A gate takes a poly contact where a wire of its net crosses its column on a mid slot. A gate
-  with no such wire hangs on the poly strap of its nearest contacted gate of the same net.
+- A gate takes a poly contact where a horizontal wire of its net crosses its column on a mid
+  slot, or where a vertical wire of its net at its column ends on a mid slot. A vertical wire
+  that only passes a contact row (on T, from mid:0 up to p:0 past mid:1 and mid:2) makes no
+  contact there. A gate with no such wire hangs on the poly strap of its nearest contacted
+  gate of the same net.
   Contacted gates of one net on one row are joined by a strap.
 - A met1 wire takes an mcon on each strip bar of its net that it crosses on the strip's own
   band or the mid band, and on each gate pad of its net that it crosses on the contact row or
   drops onto at the gate's column.
 - Every mcon has a met1 pad long along its wire: half the cut plus m1.5 along it and half the
-  cut plus m1.4 across it. A pad long across a wire on n:0 or p:2 would come within m1.2 of a
-  rail.
+  cut plus m1.4 across it. A pad long across a wire on the track next to a rail (n:0,
+  or p:2 on S and p:5 on T) would come within m1.2 of the rail.
 - Met1 wires 0.23 um wide on neighbouring tracks are 0.11 um apart, under m1.2, so met1 runs
   that overlap in x need a free track between them. The compactor stops with both stick lines
   where they would cross.

@@ -3,7 +3,8 @@ import shutil
 import sys
 from concurrent.futures import ProcessPoolExecutor
 
-from . import ROOT, BuildError, hdl, magic, netlist, rules as rule_table, sizes as size_table, stick
+from . import ROOT, BuildError, hdl, magic, netlist, rules as rule_table, site_lef, sizes as size_table
+from . import stick
 from . import template as template_table, verilog
 from .draw import cell_name, draw, write_mag
 
@@ -13,7 +14,7 @@ TAP = "tap"
 
 def folders(template):
     base = BUILD / template
-    return {name: base / name for name in ("mag", "cdl", "lef", "gds", "verilog", "report", "run")}
+    return {name: base / name for name in ("mag", "cdl", "lef", "tlef", "gds", "verilog", "report", "run")}
 
 
 def layout(template_name, cell, drop=(), sizes=None, mag_dir=None, stick_file=None, ports=None):
@@ -55,6 +56,10 @@ def build(template_name, cells, jobs):
     paths = folders(template_name)
     for path in paths.values():
         path.mkdir(parents=True, exist_ok=True)
+
+    template = template_table.load(template_name)
+    if template.own_site is not None:
+        (paths["tlef"] / f"{template.site}.tlef").write_text(site_lef.render(template))
 
     # taps first: every other cell is checked between two of them
     ordered = sorted(cells, key=lambda cell: cell != TAP)

@@ -157,8 +157,6 @@ class Compactor:
 
     def gate_shapes(self):
         template = self.template
-        mid_ys = {template.slot_y("mid", slot, "template")
-                  for slot in range(len(template.slots["mid"]))}
         columns = self.stick.columns
         gates = {}
         for index, column in enumerate(columns):
@@ -179,7 +177,8 @@ class Compactor:
                 if wire.kind == "horizontal" and wire.slot[0] == "mid" and self.covers(wire, index):
                     rows.add(wire.tracks[0])
                 elif wire.kind == "vertical" and wire.left == index:
-                    rows.update(y for y in mid_ys if wire.y0 <= y <= wire.y1)
+                    rows.update(template.slot_y(band, slot, self.where(wire.line))
+                                for band, slot in wire.wire.slots if band == "mid")
             if len(rows) > 1:
                 raise BuildError(f"{where}: gate {column.label} meets its net on more than one contact row")
             if rows:

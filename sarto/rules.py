@@ -6,7 +6,8 @@ from .units import nm
 
 RULES_FILE = ROOT / "tech" / "sky130_rules.toml"
 
-# Every rule the compactor reads; a table without one of them is refused.
+# Every rule that the compactor or the templates' derivation reads; a table without
+# one of them is refused.
 REQUIRED = (
     "diff_width", "gate_width", "diff_spacing", "nwell_pdiff_enclosure",
     "nwell_ndiff_spacing", "nwell_ntap_enclosure", "nwell_ptap_spacing",
@@ -17,7 +18,8 @@ REQUIRED = (
     "polycont_diff_spacing", "npc_polycont_enclosure", "li_width", "li_spacing",
     "li_licon_enclosure_end", "li_area", "mcon_size", "mcon_spacing", "met1_width",
     "met1_spacing", "met1_mcon_enclosure", "met1_mcon_enclosure_end", "met1_area",
-    "npc_spacing", "implant_spacing", "implant_diff_enclosure",
+    "npc_spacing", "npc_gate_spacing", "licon_npc_spacing", "hvtp_pfet_enclosure",
+    "implant_spacing", "implant_diff_enclosure",
 )
 AREA_RULES = {"li_area", "met1_area"}
 

@@ -26,6 +26,7 @@ class Template:
             self.track_pitch = nm(table["track_pitch"], f"{where}: track_pitch")
             self.grid_x_offset = nm(table["grid_x_offset"], f"{where}: grid_x_offset")
             self.lef_site_file = table["lef_site_file"]
+            self.own_site = self._own_site(table.get("own_site"), where)
             rails = table["rails"]
             self.rail_met1_width = nm(rails["met1_width"], f"{where}: rails.met1_width")
             self.rail_li1_width = nm(rails["li1_width"], f"{where}: rails.li1_width")
@@ -53,6 +54,16 @@ class Template:
             low, high = self.bands[band]
             if high - low < 420:
                 raise BuildError(f"{where}: bands.{band} is narrower than the least finger")
+
+    @staticmethod
+    def _own_site(value, where):
+        """The SITE that the build writes for a template off the kit's sites, or None."""
+        if value is None:
+            return None
+        if not isinstance(value, dict) or set(value) != {"class", "symmetry"} or \
+                not all(isinstance(entry, str) for entry in value.values()):
+            raise BuildError(f"{where}: own_site must hold exactly class and symmetry, as strings")
+        return dict(value)
 
     @staticmethod
     def _band(value, where):

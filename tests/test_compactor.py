@@ -67,7 +67,7 @@ def test_garbled_stick_line_fails_with_its_line():
 
 
 def test_slot_the_template_lacks_fails_with_its_line(s_template, rules):
-    with pytest.raises(BuildError, match=r"missing_slot\.stick:11: template s has no slot p:3"):
+    with pytest.raises(BuildError, match=r"missing_slot\.stick:11: template s has no slot p:6"):
         build("missing_slot", s_template, rules, {"MN": (650, 1), "MP": (975, 1)})
 
 

@@ -1,0 +1,192 @@
+import pytest
+
+from sarto import BuildError, ROOT, rules as rule_table, site_lef, stick, template as template_table
+from sarto.compactor import compact
+
+CASES = ROOT / "tests" / "cases" / "stick"
+T_FILE = ROOT / "tech" / "templates" / "t.toml"
+
+
+@pytest.fixture(scope="module")
+def t():
+    return template_table.load("t")
+
+
+@pytest.fixture(scope="module")
+def s():
+    return template_table.load("s")
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return rule_table.load()
+
+
+def row_y(template, slot):
+    return template.slot_y("mid", slot, "test")
+
+
+# ROWS AND RAILS
+
+def test_t_is_fifteen_tracks_on_a_site_of_its_own(t):
+    assert t.height == 15 * t.track_pitch == 5100
+    assert (t.site, t.site_width) == ("sarto_t", 460)
+    assert t.own_site == {"class": "CORE", "symmetry": "Y"}
+
+
+def test_rail_width_keeps_m1_2_to_a_pad_on_the_first_track(t, rules):
+    first = t.track_y(1)
+    pad_half = rules.mcon_size // 2 + rules.met1_mcon_enclosure          # ct.1 / 2 + m1.4
+    assert first - pad_half - t.rail_met1_width // 2 == 155
+    assert first - pad_half - t.rail_met1_width // 2 >= rules.met1_spacing
+    # the widest rail that keeps m1.2 (0.51 um) would leave no margin; we keep the kit's 0.48
+    widest = 2 * (first - pad_half - rules.met1_spacing)
+    assert (widest, t.rail_met1_width) == (510, 480)
+    last = t.track_y(13)
+    assert t.height - t.rail_met1_width // 2 - (last + pad_half) == 155
+    assert t.track_y(14) + pad_half > t.height - t.rail_met1_width // 2
+    assert t.rail_li1_width == rules.li_width                             # li.1
+
+
+# DIFFUSION AND CONTACT ROWS
+
+def test_n_band_top_meets_licon_14_and_npc_4_from_the_first_contact_row(t, s, rules):
+    contact_bottom = row_y(t, 0) - rules.licon_size // 2
+    by_licon = contact_bottom - rules.polycont_diff_spacing                      # licon.14
+    by_npc = contact_bottom - rules.npc_polycont_enclosure - rules.npc_gate_spacing  # licon.15, npc.4
+    assert by_licon == by_npc == t.bands["n"][1] == 1595
+    assert t.bands["n"][0] == s.bands["n"][0] == 235                      # the kit's edge, as on S
+    assert t.max_finger["n"] == 1360
+
+
+def test_p_band_bottom_meets_licon_9_from_the_last_contact_row(t, s, rules):
+    contact_top = row_y(t, 2) + rules.licon_size // 2
+    assert contact_top + rules.polycont_pdiff_spacing == t.bands["p"][0] == 2870   # licon.9
+    assert t.height - t.bands["p"][1] == s.height - s.bands["p"][1] == 235
+    assert t.max_finger["p"] == 1995
+
+
+def test_three_contact_rows_fit_between_the_diffusions_and_no_fourth(t, rules):
+    half = rules.licon_size // 2
+    assert t.slots["mid"] == [5, 6, 7]
+    below = t.track_y(4) - half - rules.polycont_diff_spacing
+    above = t.track_y(8) + half + rules.polycont_pdiff_spacing
+    assert below < t.bands["n"][1] and above > t.bands["p"][0]
+
+
+def test_npc_band_encloses_every_contact_row_by_licon_15(t, rules):
+    half = rules.licon_size // 2
+    assert t.bands["npc"] == (row_y(t, 0) - half - rules.npc_polycont_enclosure,
+                              row_y(t, 2) + half + rules.npc_polycont_enclosure) == (1685, 2735)
+    assert t.bands["p"][0] - t.bands["npc"][1] >= rules.npc_gate_spacing             # npc.4
+    assert t.bands["npc"][1] - t.bands["npc"][0] >= rules.npc_spacing                # npc.1 = npc.2
+    # strip contacts end licon.5c inside the diffusion
+    n_contact_top = t.bands["n"][1] - rules.diff_licon_enclosure_end
+    assert t.bands["npc"][0] - n_contact_top >= rules.licon_npc_spacing              # licon.13
+
+
+# WELLS AND IMPLANTS
+
+def test_nwell_encloses_p_by_difftap_8_and_clears_n_by_difftap_9(t, rules):
+    low, high = t.bands["nwell"]
+    assert low == t.bands["p"][0] - rules.nwell_pdiff_enclosure == 2690           # difftap.8
+    assert low - t.bands["n"][1] >= rules.nwell_ndiff_spacing                     # difftap.9
+    assert (high, t.nwell_side) == (t.height + 190, 190)
+
+
+def test_hvtp_encloses_the_pfet_gate_by_hvtp_3(t, rules):
+    assert t.bands["hvtp"] == (t.bands["p"][0] - rules.hvtp_pfet_enclosure, t.height) == (2690, 5100)
+
+
+def test_implants_enclose_their_diffusion_by_nsd_5a(t, rules):
+    enclosure = rules.implant_diff_enclosure
+    assert t.bands["nsdm"] == (-190, t.bands["n"][1] + enclosure) == (-190, 1720)
+    assert t.bands["psdm"] == (t.bands["p"][0] - enclosure, t.height + 190) == (2745, 5290)
+    assert t.bands["pwell"] == (105, t.bands["nsdm"][1])
+
+
+# TAP
+
+def test_tap_implants_keep_nsd_2_to_the_logic_bands_beside_and_across_the_rails(t, rules):
+    spacing = rules.implant_spacing
+    tap, logic = t.tap_bands, t.bands
+    # beside: same implant of a logic cell in the same row
+    assert tap["psdm"][1] == logic["psdm"][0] - spacing == 2365
+    assert tap["nsdm"][0] - logic["nsdm"][1] >= spacing
+    # across the rails: a flipped row's nsdm below VGND and psdm above VPWR
+    assert tap["psdm"][0] == -logic["nsdm"][0] == 190
+    assert tap["nsdm"][1] == 2 * t.height - logic["psdm"][1] == 4910
+    assert tap["nsdm"][0] - tap["psdm"][1] >= spacing
+
+
+def test_tap_diffusions_sit_in_their_implant_and_well(t, rules):
+    enclosure = rules.implant_diff_enclosure
+    tap = t.tap_bands
+    assert tap["ptap"] == (tap["psdm"][0] + enclosure, tap["psdm"][1] - enclosure) == (315, 2240)
+    assert t.bands["nwell"][0] - tap["ptap"][1] >= rules.nwell_ptap_spacing        # difftap.11
+    assert tap["ntap"][0] == t.bands["nwell"][0] + rules.nwell_ntap_enclosure == 2870   # difftap.10
+    assert tap["ntap"] == (tap["nsdm"][0] + enclosure, tap["nsdm"][1] - enclosure) == (2870, 4785)
+
+
+# SLOTS
+
+def test_n_and_p_slots_keep_li_3_to_the_contact_rows(t, rules):
+    pad_half = rules.licon_size // 2
+    wire_half = rules.li_width // 2
+    assert t.slots["n"] == [1, 2, 3, 4] and t.slots["p"] == [8, 9, 10, 11, 12, 13]
+    assert row_y(t, 0) - pad_half - (t.track_y(4) + wire_half) == rules.li_spacing     # li.3
+    assert t.track_y(8) - wire_half - (row_y(t, 2) + pad_half) == rules.li_spacing
+
+
+def test_s_folds_every_extra_slot_of_t(s, t):
+    for band in ("n", "mid", "p"):
+        assert len(s.slots[band]) == len(t.slots[band])
+    assert s.slots["n"][2:] == [s.slots["n"][1]] * 2
+    assert s.slots["p"][3:] == [s.slots["p"][2]] * 3
+
+
+def test_stick_on_the_extra_slots_of_t_builds_on_both_templates(s, t, rules):
+    sizes = {"MN": (420, 2), "MP": (420, 2)}
+    for template in (s, t):
+        parsed = stick.parse(CASES / "extra_slots.stick")
+        compactor, x, width = compact(parsed, template, rules, sizes)
+        pads = {shape.net: shape.y0 + rules.licon_size // 2
+                for shape in compactor.shapes if shape.layer == "polycont"}
+        assert pads == {"A": template.slot_y("mid", 2, "test"), "B": template.slot_y("mid", 1, "test")}
+    assert s.slot_y("mid", 2, "test") == s.slot_y("mid", 1, "test")
+    assert t.slot_y("mid", 2, "test") != t.slot_y("mid", 1, "test")
+
+
+@pytest.mark.parametrize("name", ["s", "t"])
+def test_slot_that_neither_template_folds_fails_with_its_line(name, rules):
+    parsed = stick.parse(CASES / "missing_slot.stick")
+    template = template_table.load(name)
+    with pytest.raises(BuildError, match=rf"missing_slot\.stick:11: template {name} has no slot p:6"):
+        compact(parsed, template, rules, {"MN": (420, 1), "MP": (420, 1)})
+
+
+# TEMPLATE FILE
+
+def test_garbled_t_file_fails_with_its_name_and_line(tmp_path):
+    broken = tmp_path / "t.toml"
+    broken.write_text(T_FILE.read_text().replace("n = [1, 2, 3, 4]", "n = [1, 2, 3, 4"))
+    with pytest.raises(BuildError, match=r"t\.toml: .*line \d+"):
+        template_table.load(broken)
+
+
+def test_missing_t_file_fails_with_its_name(tmp_path):
+    with pytest.raises(BuildError, match=r"t\.toml: template not found"):
+        template_table.load(tmp_path / "t.toml")
+
+
+def test_t_file_without_its_site_class_fails(tmp_path):
+    broken = tmp_path / "t.toml"
+    broken.write_text(T_FILE.read_text().replace('class = "CORE"\n', ""))
+    with pytest.raises(BuildError, match=r"t\.toml: own_site must hold exactly class and symmetry"):
+        template_table.load(broken)
+
+
+def test_site_lef_states_the_site_of_t(t):
+    text = site_lef.render(t)
+    assert "SITE sarto_t\n  SYMMETRY Y ;\n  CLASS CORE ;\n  SIZE 0.460 BY 5.100 ;\nEND sarto_t" in text
+    assert text.startswith("# Generated by sarto.site_lef from tech/templates/t.toml.")
