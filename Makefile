@@ -38,7 +38,7 @@ views: lib
 	  done; \
 	done
 
-test: $(SETUP)
+test: lib
 	$(TIMED) $(PYTHON) -m pytest -q tests
 
 # The sizer's own tests, which the sizer_least_delay fault runs alone.
