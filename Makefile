@@ -49,11 +49,13 @@ test-sizer: $(SETUP)
 	$(PYTHON) -m pytest -q tests/test_stages.py tests/test_effort.py tests/test_spice_measurements.py
 
 # Logical-effort sweep of the central cells: rewrites sizes/<template>/, the
-# record beside them and doc/sizing_<template>.rst, then the committed views.
+# record beside them, doc/sizing_<template>.rst and the side-by-side
+# doc/sizing_s_t.rst, then the committed views.
 sizing: $(SETUP)
 	for template in $(TEMPLATES); do \
 	  $(TIMED) $(PYTHON) -m sarto.sizer sweep --template $$template --jobs $(JOBS) || exit 1; \
 	done
+	$(PYTHON) -m sarto.sizer compare --template $(TEMPLATES)
 	$(MAKE) views
 
 # Each committed sizing point simulated again; fails when a delay moved.

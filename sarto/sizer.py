@@ -41,6 +41,10 @@ def report_path(template_name):
     return ROOT / "doc" / f"sizing_{template_name}.rst"
 
 
+def comparison_path(template_names):
+    return ROOT / "doc" / f"sizing_{'_'.join(template_names)}.rst"
+
+
 # DEVICES AND POINTS
 
 def unit_widths(template):
@@ -337,7 +341,7 @@ def read_record(template_name):
     except tomllib.TOMLDecodeError as error:
         raise SizerError(f"{shown}: not valid TOML ({error})") from None
     for section, keys in [("calibration", ("tau", "p_inv", "fo4_fitted", "fo4_chain"))] + \
-            [(cell, ("delay", "rise", "fall")) for cell in SIZED_CELLS]:
+            [(cell, ("delay", "rise", "fall", "energy", "input_capacitance")) for cell in SIZED_CELLS]:
         entry = table.get(section)
         if not isinstance(entry, dict):
             raise SizerError(f"{shown}: no [{section}]")
@@ -389,13 +393,38 @@ def check(template_name, jobs):
     return lines, failures
 
 
+def compare(template_names, command):
+    """The committed points of several templates side by side, from their records and sizes."""
+    paths = effort.load_paths()
+    paths = {cell: paths[cell] for cell in SIZED_CELLS}
+    records = {name: read_record(name) for name in template_names}
+    widths = {name: {cell: {device: width for device, (width, _) in size_table.load_nm(name, cell).items()}
+                     for cell in SIZED_CELLS} for name in template_names}
+    devices = {name: {cell: cell_devices(name, cell) for cell in SIZED_CELLS} for name in template_names}
+    return sizing_report.side_by_side(template_names, records, widths, devices, paths, command)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sarto.sizer",
                                      description="Size the central cells of a template by logical effort.")
-    parser.add_argument("action", choices=("sweep", "check"))
-    parser.add_argument("--template", required=True)
+    parser.add_argument("action", choices=("sweep", "check", "compare"))
+    parser.add_argument("--template", nargs="+", required=True,
+                        help="one template, or for compare every template to set side by side")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
+    if args.action != "compare" and len(args.template) != 1:
+        parser.error(f"{args.action} takes one template")
+    if args.action == "compare":
+        command = f"make sizing (python -m sarto.sizer compare --template {' '.join(args.template)})"
+        try:
+            path = comparison_path(args.template)
+            path.write_text(compare(args.template, command))
+        except (SizerError, BuildError, effort.EffortError, size_table.SizesError) as error:
+            print(f"sarto.sizer: {error}", file=sys.stderr)
+            return 1
+        print(f"sarto.sizer: wrote {path.relative_to(ROOT)}")
+        return 0
+    args.template = args.template[0]
     command = f"make sizing (python -m sarto.sizer sweep --template {args.template})"
     try:
         if args.action == "sweep":
