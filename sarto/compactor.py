@@ -4,6 +4,7 @@ from dataclasses import dataclass
 import networkx as nx
 
 from . import BuildError
+from .units import snap_down, snap_up
 
 RAIL_NETS = {"n": "VGND", "p": "VPWR"}
 
@@ -327,7 +328,7 @@ class Compactor:
                     band = template.tap_bands["ptap" if row == "n" else "ntap"]
                     enclosure = rules.tap_licon_enclosure_end
                     diffusion = band
-                    half = max(contact, (template.site_width - rules.diff_spacing) // 2 // 5 * 5)
+                    half = max(contact, snap_down((template.site_width - rules.diff_spacing) // 2))
                     self.at("tap", net, index, half, band[0], band[1], line=column.line,
                             kind="nsubdiff" if row == "p" else "psubdiff")
                 else:
@@ -390,7 +391,7 @@ class Compactor:
             raise BuildError(f"{where}: no room for a contact on {net} at {column.label} "
                              f"in the {row} row")
         used = count * rules.licon_size + (count - 1) * rules.licon_spacing
-        start = zone_low + ((zone_high - zone_low - used) // 2) // 5 * 5
+        start = zone_low + snap_down((zone_high - zone_low - used) // 2)
         ys = [start + k * pitch for k in range(count)]
         layer = "ndiffc" if row == "n" else "pdiffc"
         if column.kind == "tap":
@@ -476,8 +477,7 @@ class Compactor:
             rule = self.EDGE.get(shape.layer)
             if rule is None:
                 continue
-            half = -(-self.rules[rule] // 2)
-            half = -(-half // 5) * 5
+            half = snap_up(-(-self.rules[rule] // 2))
             self.constrain(-1, shape.left, half - shape.left_offset, "left edge")
             self.constrain(shape.right, count, half + shape.right_offset, "right edge")
 

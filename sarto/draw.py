@@ -3,6 +3,7 @@ import tomllib
 
 from . import ROOT, BuildError
 from .compactor import compact
+from .units import GRID_NM, on_grid
 
 CONTACTS = ("ndiffc", "pdiffc", "polycont", "nsubdiffcont", "psubdiffcont")
 DEVICES = ("scnmos", "scpmoshvt")
@@ -177,12 +178,12 @@ def hints(template, layout):
 
 
 def write_mag(path, template, layout):
-    """Write the layout as a Magic .mag in 5 nm units (magscale 1 2)."""
+    """Write the layout as a Magic .mag in 5 nm units (magscale 1 2); returns the cell name."""
     def units(values):
         for value in values:
-            if value % 5:
+            if not on_grid(value):
                 raise BuildError(f"{path}: coordinate {value} nm is off the 5 nm grid")
-        return " ".join(str(value // 5) for value in values)
+        return " ".join(str(value // GRID_NM) for value in values)
 
     name = cell_name(template, layout["cell"])
     lines = ["magic", "tech sky130A", "magscale 1 2", "timestamp 0"]
@@ -198,7 +199,7 @@ def write_mag(path, template, layout):
         lines.append(f"flabel {layer} s {units(rect)} 0 FreeSans 200 0 0 0 {text}")
         lines.append(f"port {number} nsew {port_class}")
     lines.append("<< properties >>")
-    lines.append(f"string FIXED_BBOX 0 0 {layout['width'] // 5} {layout['height'] // 5}")
+    lines.append(f"string FIXED_BBOX 0 0 {units((layout['width'], layout['height']))}")
     lines.append("string LEFclass CORE WELLTAP" if layout["is_tap"] else "string LEFclass CORE")
     lines.append(f"string LEFsite {template.site}")
     lines.append("string LEFsymmetry X Y")

@@ -10,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import ROOT
+from .units import snap_down, snap_nearest
 
 PATHS = ROOT / "cells" / "paths.toml"
 SIZE_RULES = ("input", "effort", "drive")
@@ -95,11 +96,6 @@ def load_paths(path=PATHS):
 
 # SIZING
 
-def snap_nm(width_nm):
-    """Nearest 5 nm."""
-    return int(5 * math.floor(width_nm / 5 + 0.5))
-
-
 @dataclass(frozen=True)
 class Devices:
     """What the stick and template say of a cell's devices, widths in nm."""
@@ -115,7 +111,7 @@ class Devices:
         return self.unit["pfet"] / self.unit["nfet"]
 
     def clip(self, kind, width_nm):
-        return min(max(snap_nm(width_nm), self.least), self.most[kind])
+        return min(max(snap_nearest(width_nm), self.least), self.most[kind])
 
     def gate_width(self, widths, devices, net):
         """Gate width that net sees on devices, over every finger."""
@@ -210,12 +206,12 @@ def sweep_widths(path, devices, step=None):
     points = []
     index = 0
     while True:
-        width = snap_nm((start_width + index * step) / per_nm)
+        width = snap_nearest((start_width + index * step) / per_nm)
         if width > widest:
             break
         points.append(width)
         index += 1
-    last = int(5 * math.floor(widest / 5))
+    last = snap_down(widest)
     if not points or last > points[-1]:
         points.append(last)
     return points

@@ -9,7 +9,8 @@ import sys
 from decimal import Decimal
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from sarto import ROOT
+
 MODE_VARIABLE = "SARTO_HDL"                # hdl21 or standin, read once at import
 PYTHON_VARIABLE = "SARTO_HDL21_PYTHON"     # overrides .venv-hdl21/bin/python
 LENGTH_UM = 0.15

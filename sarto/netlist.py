@@ -5,9 +5,8 @@ import tomllib
 from decimal import Decimal
 from pathlib import Path
 
-from sarto import hdl, sizes
+from sarto import ROOT, hdl, sizes
 
-ROOT = hdl.ROOT
 MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt")
 LENGTH_NM = 150
 

@@ -1,10 +1,10 @@
 import math
 import tomllib
 from decimal import ROUND_HALF_UP, Decimal
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-GRID_NM = 5                     # manufacturing grid
+from . import ROOT
+from .units import GRID_NM
+
 LEAST_WIDTH_NM = 420            # least finger width with a model bin at L = 0.15 um
 
 

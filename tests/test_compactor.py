@@ -7,6 +7,7 @@ from sarto import BuildError, ROOT, rules as rule_table, stick, template as temp
 from sarto.compactor import compact
 from sarto.draw import draw, write_mag
 from sarto.sizes import load_nm
+from sarto.units import GRID_NM
 
 CASES = ROOT / "tests" / "cases" / "stick"
 
@@ -98,7 +99,7 @@ def test_three_columns_match_a_hand_calculation(s_template, rules):
     compactor, x, width = build("three_column", s_template, rules, {"MN": (650, 1), "MP": (975, 1)})
 
     # diffusion keeps half of difftap.3 to the cell edge, contact enclosed by licon.5a
-    half_diff = math.ceil(rules.diff_spacing / 2 / 5) * 5
+    half_diff = math.ceil(rules.diff_spacing / 2 / GRID_NM) * GRID_NM
     strip = half_diff + rules.licon_size // 2 + rules.diff_licon_enclosure
     # contact to gate by licon.11
     gate = strip + rules.licon_size // 2 + rules.licon_gate_spacing + rules.gate_length // 2

@@ -2,13 +2,11 @@ import os
 import subprocess
 import sys
 import tomllib
-from pathlib import Path
 
 import pytest
 
-from sarto import hdl, netlist, sizes
+from sarto import ROOT, hdl, netlist, sizes
 
-ROOT = Path(__file__).resolve().parent.parent
 CELLS = tuple(tomllib.loads((ROOT / "cells" / "cells.toml").read_text()))
 
 

@@ -6,11 +6,11 @@ from pathlib import Path
 
 import pytest
 
+from sarto import ROOT
 from sarto.verilog import ModelError, load_cells, render
 
-REPO = Path(__file__).resolve().parent.parent
-CASES = REPO / "tests" / "cases"
-CELLS = REPO / "cells" / "cells.toml"
+CASES = ROOT / "tests" / "cases"
+CELLS = ROOT / "cells" / "cells.toml"
 POWER_MODES = [[], ["-DUSE_POWER_PINS"]]
 
 
@@ -31,7 +31,7 @@ def write_model(cells_file: Path, cell: str, directory: Path) -> Path:
 def run_writer(cells_file: Path, cell: str, out: Path) -> subprocess.CompletedProcess:
     command = [sys.executable, "-m", "sarto.verilog", "--template", "s", "--cell", cell,
                "--cells", str(cells_file), "--out", str(out)]
-    return subprocess.run(command, cwd=REPO, capture_output=True, text=True)
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 
 def yosys_ports(model: Path, defines: list[str], directory: Path) -> dict:
