@@ -5,7 +5,8 @@ from concurrent.futures import ProcessPoolExecutor
 
 from . import ROOT, BuildError, hdl, magic, netlist, rules as rule_table, sizes as size_table, stick
 from . import template as template_table, verilog
-from .draw import cell_name, draw, write_mag
+from .draw import draw, write_mag
+from .library import CELLS_SHOWN, cell_name, load_cell
 
 BUILD = ROOT / "build"
 TAP = "tap"
@@ -28,16 +29,17 @@ def layout(template_name, cell, drop=(), sizes=None, mag_dir=None, stick_file=No
     parsed = stick.parse(stick_file or stick.stick_path(cell), sizes)
     drawn = draw(parsed, template, rules, sizes, drop, ports)
     folder = folders(template_name)["mag"] if mag_dir is None else mag_dir
-    write_mag(folder / f"{cell_name(template, parsed.cell)}.mag", template, drawn)
+    write_mag(folder / f"{cell_name(template.name, parsed.cell)}.mag", template, drawn)
     return drawn
 
 
 def views(template_name, cell):
-    """Magic run, then the CDL and Verilog of one cell; writes its build report."""
+    """Magic run, then the CDL and Verilog of one cell; returns its name, Magic's result and
+    the netlist mode."""
     paths = folders(template_name)
-    name = f"sarto_{template_name}__{cell}"
+    name = cell_name(template_name, cell)
     mag = paths["mag"] / f"{name}.mag"
-    tap = paths["mag"] / f"sarto_{template_name}__{TAP}.mag"
+    tap = paths["mag"] / f"{cell_name(template_name, TAP)}.mag"
     result = magic.run(mag, paths["run"] / cell, tap_path=tap if cell != TAP else None)
     shutil.copy(result["gds"], paths["gds"] / f"{name}.gds")
     shutil.copy(result["lef"], paths["lef"] / f"{name}.lef")
@@ -45,8 +47,7 @@ def views(template_name, cell):
     text, mode = netlist.write_cdl(template_name, cell)
     (paths["cdl"] / f"{name}.cdl").write_text(text)
 
-    cells = verilog.load_cells(ROOT / "cells" / "cells.toml")
-    model = verilog.render(cells[cell], template_name, "cells/cells.toml")
+    model = verilog.render(load_cell(cell), template_name, CELLS_SHOWN)
     (paths["verilog"] / f"{name}.v").write_text(model)
     return name, result, mode
 

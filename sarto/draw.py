@@ -1,8 +1,8 @@
 import math
-import tomllib
 
-from . import ROOT, BuildError
+from . import BuildError
 from .compactor import compact
+from .library import cell_name, load_cell
 from .units import GRID_NM, on_grid
 
 CONTACTS = ("ndiffc", "pdiffc", "polycont", "nsubdiffcont", "psubdiffcont")
@@ -16,10 +16,6 @@ PORT_CLASS = {
     "VPB": "power bidirectional",
     "VNB": "ground bidirectional",
 }
-
-
-def cell_name(template, cell):
-    return f"sarto_{template.name}__{cell}"
 
 
 def subtract(rect, holes):
@@ -42,14 +38,6 @@ def subtract(rect, holes):
                 next_pieces.append((hx1, middle0, x1, middle1))
         pieces = next_pieces
     return pieces
-
-
-def load_ports(cell):
-    table = tomllib.loads((ROOT / "cells" / "cells.toml").read_text())
-    if cell not in table:
-        raise BuildError(f"cells/cells.toml: no entry for {cell}")
-    entry = table[cell]
-    return entry["ports"], set(entry["inputs"]), set(entry["outputs"])
 
 
 def draw(stick, template, rules, sizes, drop=(), ports=None):
@@ -125,7 +113,10 @@ def draw(stick, template, rules, sizes, drop=(), ports=None):
     final["pwell"] = layers["pwell"]
 
     # labels
-    ports, inputs, outputs = ports or load_ports(stick.cell)
+    if ports is None:
+        cell = load_cell(stick.cell)
+        ports = (cell.ports, cell.inputs, cell.outputs)
+    ports, inputs, outputs = ports
     labels = []
     pin_rects = {}
     for pin in stick.pins:
@@ -185,7 +176,7 @@ def write_mag(path, template, layout):
                 raise BuildError(f"{path}: coordinate {value} nm is off the 5 nm grid")
         return " ".join(str(value // GRID_NM) for value in values)
 
-    name = cell_name(template, layout["cell"])
+    name = cell_name(template.name, layout["cell"])
     lines = ["magic", "tech sky130A", "magscale 1 2", "timestamp 0"]
     for layer in ORDER:
         rects = sorted(set(layout["layers"].get(layer, [])))

@@ -18,7 +18,7 @@ from pathlib import Path
 from . import ROOT, BuildError, build, decks, effort, magic, ngspice, sizing_report, stick
 from . import sizes as size_table
 from . import template as template_table
-from .verilog import load_cells
+from .library import cell_name, load_cell
 
 AID_STICK = ROOT / "cells" / "aids" / "inverter.stick"
 AID_PORTS = (["A", "VGND", "VNB", "VPB", "VPWR", "Y"], {"A"}, {"Y"})
@@ -82,15 +82,15 @@ def build_point(template_name, cell, sizes_nm, folder, tap_mag, stick_file=None,
     """Compact and extract one point in its folder; returns (netlist, subcircuit, DRC count)."""
     folder.mkdir(parents=True, exist_ok=True)
     build.layout(template_name, cell, sizes=sizes_nm, mag_dir=folder, stick_file=stick_file, ports=ports)
-    mag = folder / f"sarto_{template_name}__{cell}.mag"
-    result = magic.run(mag, folder / "magic", tap_path=tap_mag)
-    return Path(result["spice"]), f"sarto_{template_name}__{cell}", result["drc_count"]
+    name = cell_name(template_name, cell)
+    result = magic.run(folder / f"{name}.mag", folder / "magic", tap_path=tap_mag)
+    return Path(result["spice"]), name, result["drc_count"]
 
 
 def build_tap(template_name, folder):
     folder.mkdir(parents=True, exist_ok=True)
     build.layout(template_name, "tap", mag_dir=folder)
-    return folder / f"sarto_{template_name}__tap.mag"
+    return folder / f"{cell_name(template_name, 'tap')}.mag"
 
 
 def build_aid(template_name, widths, folder, tap_mag, name):
@@ -140,7 +140,7 @@ def measure(cell, netlist, subckt, unit_netlist, folder, drive, measured_input):
     """Worse of rise and fall over every input arc into 4 k unit inverters, with the energy per
     cycle and the input capacitance of measured_input."""
     folder.mkdir(parents=True, exist_ok=True)
-    entry = load_cells(ROOT / "cells" / "cells.toml")[cell]
+    entry = load_cell(cell)
     (output, function), = entry.outputs.items()
     text, names, arcs = decks.cell_delay(ngspice.model_library(), subckt, list(entry.ports),
                                          list(entry.inputs), output, function, netlist,
@@ -210,7 +210,7 @@ def write_sizes(template_name, cell, devices, widths, command):
 
 def signoff_extract(template_name, cell):
     """The netlist that `signoff extract` writes for the cell as built by `make lib`."""
-    name = f"sarto_{template_name}__{cell}"
+    name = cell_name(template_name, cell)
     result = subprocess.run(["signoff", "extract", f"signoff/sarto_{template_name}.toml", name],
                             cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     netlist = ROOT / "build" / "extracted" / f"{name}.spice"

@@ -1,15 +1,10 @@
 import argparse
 import re
 import sys
-import tomllib
-from dataclasses import dataclass
 from pathlib import Path
 
-SUPPLY_LEVELS = {"VPWR": "supply1", "VPB": "supply1", "VGND": "supply0", "VNB": "supply0"}
+from .library import CELLS_FILE, CELLS_SHOWN, SUPPLY_LEVELS, CellModel, CellTableError, cell_name, load_cell
 
-IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
-SIZED_LITERAL = re.compile(r"\d*'[bBoOdDhH][0-9a-fA-FxXzZ_]+")
-EXPRESSION_CHARACTERS = re.compile(r"[A-Za-z0-9_'~!&|^()?:=<> ]+")
 TEMPLATE_NAME = re.compile(r"[a-z][a-z0-9]*")
 
 
@@ -17,107 +12,13 @@ class ModelError(Exception):
     pass
 
 
-@dataclass(frozen=True)
-class CellModel:
-    name: str
-    ports: tuple[str, ...]
-    inputs: tuple[str, ...]
-    outputs: dict[str, str]
-
-    @property
-    def signal_ports(self) -> tuple[str, ...]:
-        return tuple(port for port in self.ports if port not in SUPPLY_LEVELS)
-
-    @property
-    def supply_ports(self) -> tuple[str, ...]:
-        return tuple(port for port in self.ports if port in SUPPLY_LEVELS)
-
-
-# READING CELLS.TOML
-
-def load_cells(path: Path) -> dict[str, CellModel]:
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except OSError as error:
-        raise ModelError(f"{path}: cannot read: {error.strerror}") from error
-    except tomllib.TOMLDecodeError as error:
-        raise ModelError(f"{path}: not valid TOML: {error}") from error
-
-    cells = {}
-    for name, entry in table.items():
-        if not isinstance(entry, dict):
-            raise ModelError(f"{path}: [{name}] is not a table")
-        cells[name] = parse_cell(path, name, entry)
-    return cells
-
-
-def parse_cell(path: Path, name: str, entry: dict) -> CellModel:
-    where = f"{path}: [{name}]"
-    if not IDENTIFIER.fullmatch(name):
-        raise ModelError(f"{where}: cell name is not a Verilog identifier")
-
-    unknown_keys = set(entry) - {"ports", "inputs", "outputs"}
-    if unknown_keys:
-        raise ModelError(f"{where}: unknown keys {sorted(unknown_keys)}")
-    for key in ("ports", "inputs", "outputs"):
-        if key not in entry:
-            raise ModelError(f"{where}: missing '{key}'")
-
-    ports = string_list(where, "ports", entry["ports"])
-    inputs = string_list(where, "inputs", entry["inputs"])
-    outputs = entry["outputs"]
-    if not isinstance(outputs, dict) or not all(isinstance(value, str) for value in outputs.values()):
-        raise ModelError(f"{where}: 'outputs' must map each output to an expression string")
-
-    # Port checks
-    for port in ports:
-        if not IDENTIFIER.fullmatch(port):
-            raise ModelError(f"{where}: port '{port}' is not a Verilog identifier")
-    duplicates = sorted({port for port in ports if ports.count(port) > 1})
-    if duplicates:
-        raise ModelError(f"{where}: ports listed twice: {duplicates}")
-    for kind, names in (("input", inputs), ("output", list(outputs))):
-        for port in names:
-            if port not in ports:
-                raise ModelError(f"{where}: {kind} '{port}' is not in ports")
-            if port in SUPPLY_LEVELS:
-                raise ModelError(f"{where}: supply port '{port}' given as {kind}")
-    both = sorted(set(inputs) & set(outputs))
-    if both:
-        raise ModelError(f"{where}: ports both input and output: {both}")
-    undriven = [port for port in ports if port not in SUPPLY_LEVELS and port not in inputs and port not in outputs]
-    if undriven:
-        raise ModelError(f"{where}: ports neither input nor output: {undriven}")
-
-    # Expression checks
-    for output, expression in outputs.items():
-        if not expression.strip() or not EXPRESSION_CHARACTERS.fullmatch(expression):
-            raise ModelError(f"{where}: output '{output}' has an unsupported expression '{expression}'")
-        for identifier in IDENTIFIER.findall(SIZED_LITERAL.sub(" ", expression)):
-            if identifier not in inputs:
-                raise ModelError(f"{where}: output '{output}' uses '{identifier}', which is not an input")
-
-    return CellModel(name, tuple(ports), tuple(inputs), dict(outputs))
-
-
-def string_list(where: str, key: str, value) -> list[str]:
-    if not isinstance(value, list) or not all(isinstance(item, str) for item in value):
-        raise ModelError(f"{where}: '{key}' must be a list of strings")
-    return list(value)
-
-
 # WRITING THE MODEL
-
-def module_name(template: str, cell: str) -> str:
-    return f"sarto_{template}__{cell}"
-
 
 def render(cell: CellModel, template: str, source: str, specify: list[str] | None = None) -> str:
     """Return the model text. `specify` holds the lines of a specify block, placed before endmodule."""
     if not TEMPLATE_NAME.fullmatch(template):
         raise ModelError(f"template name '{template}' must be lower-case letters and digits")
-    module = module_name(template, cell.name)
+    module = cell_name(template, cell.name)
     guard = f"{module.upper()}_V"
 
     lines = [
@@ -151,7 +52,7 @@ def render(cell: CellModel, template: str, source: str, specify: list[str] | Non
             "`ifdef USE_POWER_PINS",
             *(f"    input  {port};" for port in cell.supply_ports),
             "`else",
-            *(f"    {SUPPLY_LEVELS[port]} {port};" for port in cell.supply_ports),
+            *(f"    supply{SUPPLY_LEVELS[port]} {port};" for port in cell.supply_ports),
             "`endif",
         ]
 
@@ -191,15 +92,13 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--template", required=True, help="template name, such as s or t")
     parser.add_argument("--cell", required=True, help="cell name in the cells file")
     parser.add_argument("--out", required=True, type=Path, help="Verilog file to write")
-    parser.add_argument("--cells", default=Path("cells/cells.toml"), type=Path, help="cells file (default: %(default)s)")
+    parser.add_argument("--cells", default=CELLS_FILE, type=Path, help=f"cells file (default: {CELLS_SHOWN})")
     arguments = parser.parse_args(argv)
 
     try:
-        cells = load_cells(arguments.cells)
-        if arguments.cell not in cells:
-            raise ModelError(f"{arguments.cells}: no cell '{arguments.cell}'")
-        text = render(cells[arguments.cell], arguments.template, source_label(arguments.cells))
-    except ModelError as error:
+        cell = load_cell(arguments.cell, arguments.cells)
+        text = render(cell, arguments.template, source_label(arguments.cells))
+    except (CellTableError, ModelError) as error:
         print(f"sarto.verilog: error: {error}", file=sys.stderr)
         return 1
 

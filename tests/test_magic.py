@@ -2,6 +2,7 @@ import pytest
 
 from sarto import BuildError, magic, rules as rule_table, stick, template as template_table
 from sarto.draw import draw, write_mag
+from sarto.library import cell_name
 from sarto.sizes import load_nm
 
 
@@ -9,7 +10,7 @@ def tap_mag(folder):
     template = template_table.load("s")
     sizes = load_nm("s", "tap")
     layout = draw(stick.parse(stick.stick_path("tap"), sizes), template, rule_table.load(), sizes)
-    path = folder / "sarto_s__tap.mag"
+    path = folder / f"{cell_name('s', 'tap')}.mag"
     write_mag(path, template, layout)
     return path
 

@@ -1,17 +1,17 @@
 import os
 import subprocess
 import sys
-import tomllib
 
 import pytest
 
 from sarto import ROOT, hdl, netlist, sizes
+from sarto.library import cell_name, load_cells
 
-CELLS = tuple(tomllib.loads((ROOT / "cells" / "cells.toml").read_text()))
+CELLS = tuple(load_cells())
 
 
 def committed(cell):
-    return (ROOT / "lib" / "sarto_s" / "cdl" / f"{netlist.subckt_name('s', cell)}.cdl").read_text()
+    return (ROOT / "lib" / "sarto_s" / "cdl" / f"{cell_name('s', cell)}.cdl").read_text()
 
 
 def hdl21_or_skip():
