@@ -5,8 +5,9 @@ from concurrent.futures import ProcessPoolExecutor
 
 from . import ROOT, BuildError, hdl, magic, netlist, rules as rule_table, sizes as size_table, stick
 from . import template as template_table, verilog
-from .draw import draw, write_mag
+from .draw import draw
 from .library import CELLS_SHOWN, cell_name, load_cell
+from .mag import write_mag
 
 BUILD = ROOT / "build"
 TAP = "tap"

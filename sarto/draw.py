@@ -2,14 +2,9 @@ import math
 
 from . import BuildError
 from .compactor import compact
-from .library import cell_name, load_cell
-from .units import GRID_NM, on_grid
+from .library import load_cell
+from .mag import CONTACTS, DEVICES, DIFFUSIONS, ORDER
 
-CONTACTS = ("ndiffc", "pdiffc", "polycont", "nsubdiffcont", "psubdiffcont")
-DEVICES = ("scnmos", "scpmoshvt")
-DIFFUSIONS = ("ndiff", "pdiff", "nsubdiff", "psubdiff")
-ORDER = ("nwell", "pwell") + DEVICES + DIFFUSIONS + ("poly",) + CONTACTS + \
-        ("locali", "viali", "metal1")
 PORT_CLASS = {
     "VPWR": "power bidirectional",
     "VGND": "ground bidirectional",
@@ -153,50 +148,3 @@ def draw(stick, template, rules, sizes, drop=(), ports=None):
         "compactor": compactor,
         "is_tap": stick.is_tap,
     }
-
-
-def hints(template, layout):
-    width = layout["width"]
-    if layout["is_tap"]:
-        # hvtp runs through the tap as through the kit's, so rows of taps and logic cells
-        # never leave hvtp corners touching across a shared rail
-        bands = {"PSDM": template.tap_bands["psdm"], "NSDM": template.tap_bands["nsdm"],
-                 "HVTP": template.bands["hvtp"]}
-    else:
-        bands = {"NSDM": template.bands["nsdm"], "PSDM": template.bands["psdm"],
-                 "HVTP": template.bands["hvtp"], "NPC": template.bands["npc"]}
-    return {name: (0, low, width, high) for name, (low, high) in bands.items()}
-
-
-def write_mag(path, template, layout):
-    """Write the layout as a Magic .mag in 5 nm units (magscale 1 2); returns the cell name."""
-    def units(values):
-        for value in values:
-            if not on_grid(value):
-                raise BuildError(f"{path}: coordinate {value} nm is off the 5 nm grid")
-        return " ".join(str(value // GRID_NM) for value in values)
-
-    name = cell_name(template.name, layout["cell"])
-    lines = ["magic", "tech sky130A", "magscale 1 2", "timestamp 0"]
-    for layer in ORDER:
-        rects = sorted(set(layout["layers"].get(layer, [])))
-        rects = [r for r in rects if r[0] < r[2] and r[1] < r[3]]
-        if not rects:
-            continue
-        lines.append(f"<< {layer} >>")
-        lines.extend(f"rect {units(rect)}" for rect in rects)
-    lines.append("<< labels >>")
-    for layer, rect, text, number, port_class in layout["labels"]:
-        lines.append(f"flabel {layer} s {units(rect)} 0 FreeSans 200 0 0 0 {text}")
-        lines.append(f"port {number} nsew {port_class}")
-    lines.append("<< properties >>")
-    lines.append(f"string FIXED_BBOX 0 0 {units((layout['width'], layout['height']))}")
-    lines.append("string LEFclass CORE WELLTAP" if layout["is_tap"] else "string LEFclass CORE")
-    lines.append(f"string LEFsite {template.site}")
-    lines.append("string LEFsymmetry X Y")
-    for hint, rect in sorted(hints(template, layout).items()):
-        lines.append(f"string MASKHINTS_{hint} {units(rect)}")
-    lines.append("<< end >>")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-    return name

@@ -4,6 +4,7 @@ import subprocess
 from pathlib import Path
 
 from . import BuildError, kit_file
+from .mag import write_row
 
 SCRIPT = """\
 locking disable
@@ -35,45 +36,6 @@ quit -noprompt
 
 def magicrc():
     return kit_file("libs.tech/magic/sky130A.magicrc", "Magic start-up file")
-
-
-ROW = """\
-magic
-tech sky130A
-magscale 1 2
-timestamp 0
-use {tap} tap_left
-timestamp 0
-transform 1 0 0 0 1 0
-box 0 0 {tap_width} {height}
-use {cell} cell
-timestamp 0
-transform 1 0 {tap_width} 0 1 0
-box 0 0 {width} {height}
-use {tap} tap_right
-timestamp 0
-transform 1 0 {right} 0 1 0
-box 0 0 {tap_width} {height}
-<< end >>
-"""
-
-
-def bbox(mag_path):
-    match = re.search(r"^string FIXED_BBOX 0 0 (\d+) (\d+)$", Path(mag_path).read_text(), re.M)
-    if not match:
-        raise BuildError(f"{mag_path}: no FIXED_BBOX")
-    return int(match.group(1)), int(match.group(2))
-
-
-def write_row(mag_path, tap_path, run_dir):
-    """A row of tap, cell and tap, so that DRC sees the cell as placed."""
-    width, height = bbox(mag_path)
-    tap_width, _ = bbox(tap_path)
-    name = f"row_{Path(mag_path).stem}"
-    text = ROW.format(tap=Path(tap_path).stem, cell=Path(mag_path).stem, tap_width=tap_width,
-                      width=width, height=height, right=tap_width + width)
-    (Path(run_dir) / f"{name}.mag").write_text(text)
-    return name
 
 
 def run(mag_path, run_dir, tap_path=None):

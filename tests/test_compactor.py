@@ -5,7 +5,8 @@ import pytest
 
 from sarto import BuildError, ROOT, rules as rule_table, stick, template as template_table
 from sarto.compactor import compact
-from sarto.draw import draw, write_mag
+from sarto.draw import draw
+from sarto.mag import write_mag
 from sarto.sizes import load_nm
 from sarto.units import GRID_NM
 

@@ -1,8 +1,9 @@
 import pytest
 
 from sarto import BuildError, magic, rules as rule_table, stick, template as template_table
-from sarto.draw import draw, write_mag
+from sarto.draw import draw
 from sarto.library import cell_name
+from sarto.mag import write_mag
 from sarto.sizes import load_nm
 
 
