@@ -3,6 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import ROOT
+from .library import cell_name
 
 BUILD = ROOT / "build"
 ROWS = ("n", "p")
@@ -38,7 +39,7 @@ class StickFinger:
 
 def ext_path(template, cell):
     """The .ext that `make lib` leaves for one cell of one template."""
-    return BUILD / template / "run" / cell / f"sarto_{template}__{cell}.ext"
+    return BUILD / template / "run" / cell / f"{cell_name(template, cell)}.ext"
 
 
 def layout_fingers(path):

@@ -1,24 +1,16 @@
 import math
-import tomllib
 
-from . import ROOT, BuildError
+from . import BuildError
 from .compactor import compact
+from .library import load_cell
+from .mag import CONTACTS, DEVICES, DIFFUSIONS, ORDER
 
-CONTACTS = ("ndiffc", "pdiffc", "polycont", "nsubdiffcont", "psubdiffcont")
-DEVICES = ("scnmos", "scpmoshvt")
-DIFFUSIONS = ("ndiff", "pdiff", "nsubdiff", "psubdiff")
-ORDER = ("nwell", "pwell") + DEVICES + DIFFUSIONS + ("poly",) + CONTACTS + \
-        ("locali", "viali", "metal1")
 PORT_CLASS = {
     "VPWR": "power bidirectional",
     "VGND": "ground bidirectional",
     "VPB": "power bidirectional",
     "VNB": "ground bidirectional",
 }
-
-
-def cell_name(template, cell):
-    return f"sarto_{template.name}__{cell}"
 
 
 def subtract(rect, holes):
@@ -41,14 +33,6 @@ def subtract(rect, holes):
                 next_pieces.append((hx1, middle0, x1, middle1))
         pieces = next_pieces
     return pieces
-
-
-def load_ports(cell):
-    table = tomllib.loads((ROOT / "cells" / "cells.toml").read_text())
-    if cell not in table:
-        raise BuildError(f"cells/cells.toml: no entry for {cell}")
-    entry = table[cell]
-    return entry["ports"], set(entry["inputs"]), set(entry["outputs"])
 
 
 def draw(stick, template, rules, sizes, drop=(), ports=None):
@@ -124,7 +108,10 @@ def draw(stick, template, rules, sizes, drop=(), ports=None):
     final["pwell"] = layers["pwell"]
 
     # labels
-    ports, inputs, outputs = ports or load_ports(stick.cell)
+    if ports is None:
+        cell = load_cell(stick.cell)
+        ports = (cell.ports, cell.inputs, cell.outputs)
+    ports, inputs, outputs = ports
     labels = []
     pin_rects = {}
     for pin in stick.pins:
@@ -161,50 +148,3 @@ def draw(stick, template, rules, sizes, drop=(), ports=None):
         "compactor": compactor,
         "is_tap": stick.is_tap,
     }
-
-
-def hints(template, layout):
-    width = layout["width"]
-    if layout["is_tap"]:
-        # hvtp runs through the tap as through the kit's, so rows of taps and logic cells
-        # never leave hvtp corners touching across a shared rail
-        bands = {"PSDM": template.tap_bands["psdm"], "NSDM": template.tap_bands["nsdm"],
-                 "HVTP": template.bands["hvtp"]}
-    else:
-        bands = {"NSDM": template.bands["nsdm"], "PSDM": template.bands["psdm"],
-                 "HVTP": template.bands["hvtp"], "NPC": template.bands["npc"]}
-    return {name: (0, low, width, high) for name, (low, high) in bands.items()}
-
-
-def write_mag(path, template, layout):
-    """Write the layout as a Magic .mag in 5 nm units (magscale 1 2)."""
-    def units(values):
-        for value in values:
-            if value % 5:
-                raise BuildError(f"{path}: coordinate {value} nm is off the 5 nm grid")
-        return " ".join(str(value // 5) for value in values)
-
-    name = cell_name(template, layout["cell"])
-    lines = ["magic", "tech sky130A", "magscale 1 2", "timestamp 0"]
-    for layer in ORDER:
-        rects = sorted(set(layout["layers"].get(layer, [])))
-        rects = [r for r in rects if r[0] < r[2] and r[1] < r[3]]
-        if not rects:
-            continue
-        lines.append(f"<< {layer} >>")
-        lines.extend(f"rect {units(rect)}" for rect in rects)
-    lines.append("<< labels >>")
-    for layer, rect, text, number, port_class in layout["labels"]:
-        lines.append(f"flabel {layer} s {units(rect)} 0 FreeSans 200 0 0 0 {text}")
-        lines.append(f"port {number} nsew {port_class}")
-    lines.append("<< properties >>")
-    lines.append(f"string FIXED_BBOX 0 0 {layout['width'] // 5} {layout['height'] // 5}")
-    lines.append("string LEFclass CORE WELLTAP" if layout["is_tap"] else "string LEFclass CORE")
-    lines.append(f"string LEFsite {template.site}")
-    lines.append("string LEFsymmetry X Y")
-    for hint, rect in sorted(hints(template, layout).items()):
-        lines.append(f"string MASKHINTS_{hint} {units(rect)}")
-    lines.append("<< end >>")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-    return name

@@ -1,7 +1,9 @@
 import pytest
 
 from sarto import BuildError, magic, rules as rule_table, stick, template as template_table
-from sarto.draw import draw, write_mag
+from sarto.draw import draw
+from sarto.library import cell_name
+from sarto.mag import write_mag
 from sarto.sizes import load_nm
 
 
@@ -9,7 +11,7 @@ def tap_mag(folder):
     template = template_table.load("s")
     sizes = load_nm("s", "tap")
     layout = draw(stick.parse(stick.stick_path("tap"), sizes), template, rule_table.load(), sizes)
-    path = folder / "sarto_s__tap.mag"
+    path = folder / f"{cell_name('s', 'tap')}.mag"
     write_mag(path, template, layout)
     return path
 

@@ -1,19 +1,17 @@
 import os
 import subprocess
 import sys
-import tomllib
-from pathlib import Path
 
 import pytest
 
-from sarto import hdl, netlist, sizes
+from sarto import ROOT, hdl, netlist, sizes
+from sarto.library import cell_name, load_cells
 
-ROOT = Path(__file__).resolve().parent.parent
-CELLS = tuple(tomllib.loads((ROOT / "cells" / "cells.toml").read_text()))
+CELLS = tuple(load_cells())
 
 
 def committed(cell):
-    return (ROOT / "lib" / "sarto_s" / "cdl" / f"{netlist.subckt_name('s', cell)}.cdl").read_text()
+    return (ROOT / "lib" / "sarto_s" / "cdl" / f"{cell_name('s', cell)}.cdl").read_text()
 
 
 def hdl21_or_skip():
