@@ -51,7 +51,7 @@ class CellShapes:
     shapes: list[Shape] = field(default_factory=list)
     islands: list[Island] = field(default_factory=list)
     wires: list[Shape] = field(default_factory=list)
-    contacts: dict = field(default_factory=dict)     # gate column -> (y, net) of its poly contact
+    contacts: dict = field(default_factory=dict)     # gate column -> (rows, net) of its poly contacts
     strapped: dict = field(default_factory=dict)     # uncontacted gate column -> contacted neighbour
 
     def derive(self):
@@ -185,10 +185,8 @@ class CellShapes:
                     rows.add(wire.tracks[0])
                 elif wire.kind == "vertical" and wire.left == index:
                     rows.update(y for (band, _), y in zip(wire.ends, wire.tracks) if band == "mid")
-            if len(rows) > 1:
-                raise BuildError(f"{where}: gate {column.label} meets its net on more than one contact row")
             if rows:
-                self.contacts[index] = (rows.pop(), net)
+                self.contacts[index] = (tuple(sorted(rows)), net)
 
         # a gate with no wire of its own hangs on the strap of its contacted neighbour
         order = sorted(gates)
@@ -224,22 +222,25 @@ class CellShapes:
         pad_y = contact + rules.poly_licon_enclosure_end
         group = f"poly:{net}:{index}"
         if index in self.contacts:
-            y = self.contacts[index][0]
-            self.at("polycont", net, index, contact, y - contact, y + contact,
-                    line=column.line, kind="polycont")
-            self.at("licon", net, index, contact, y - contact, y + contact, line=column.line)
-            self.at("poly", group, index, pad_x, y - pad_y, y + pad_y, line=column.line, kind="pad")
-            self.at("li1", net, index, contact + rules.li_licon_enclosure_end,
-                    y - contact, y + contact, line=column.line, kind="pad")
-            via = self.met1_over(net, index, y)
-            if via is not None:
-                self.mcon(net, index, y, via)
+            rows = self.contacts[index][0]
+            for y in rows:
+                self.at("polycont", net, index, contact, y - contact, y + contact,
+                        line=column.line, kind="polycont")
+                self.at("licon", net, index, contact, y - contact, y + contact, line=column.line)
+                self.at("li1", net, index, contact + rules.li_licon_enclosure_end,
+                        y - contact, y + contact, line=column.line, kind="pad")
+                via = self.met1_over(net, index, y)
+                if via is not None:
+                    self.mcon(net, index, y, via)
+            # one pad over every row, because pads on neighbouring rows would sit 0.01 um apart
+            self.at("poly", group, index, pad_x, rows[0] - pad_y, rows[-1] + pad_y, line=column.line,
+                    kind="pad")
         else:
-            y = self.contacts[self.strapped[index]][0]
+            rows = self.contacts[self.strapped[index]][0]
 
-        # stripe from endcap to endcap, or to the pad row
+        # stripe from endcap to endcap, or to the pad rows
         half = rules.gate_length // 2
-        bottom, top = y - pad_y, y + pad_y
+        bottom, top = rows[0] - pad_y, rows[-1] + pad_y
         islands = []
         for row in ("n", "p"):
             if getattr(column, row) is None:
@@ -280,31 +281,31 @@ class CellShapes:
         return None
 
     def _straps(self):
-        """Join neighbouring pads of one net on one row, and strapped gates, into one poly."""
+        """Join neighbouring pads of one net on the same rows, and strapped gates, into one poly."""
         rules = self.rules
         half = rules.gate_length // 2
         pad_x = rules.licon_size // 2 + rules.poly_licon_enclosure
         pad_y = rules.licon_size // 2 + rules.poly_licon_enclosure_end
         ordered = sorted(self.contacts.items())
         joins = []
-        for (left, (y_left, net_left)), (right, (y_right, net_right)) in zip(ordered, ordered[1:]):
-            if y_left == y_right and net_left == net_right:
-                joins.append((left, right, -pad_x, pad_x, y_left))
+        for (left, (rows_left, net_left)), (right, (rows_right, net_right)) in zip(ordered, ordered[1:]):
+            if rows_left == rows_right and net_left == net_right:
+                joins.append((left, right, -pad_x, pad_x, rows_left))
         for index, neighbour in self.strapped.items():
-            y = self.contacts[neighbour][0]
+            rows = self.contacts[neighbour][0]
             if index < neighbour:
-                joins.append((index, neighbour, -half, pad_x, y))
+                joins.append((index, neighbour, -half, pad_x, rows))
             else:
-                joins.append((neighbour, index, -pad_x, half, y))
+                joins.append((neighbour, index, -pad_x, half, rows))
 
         groups = {}
         for shape in self.shapes:
             if shape.layer == "poly":
                 groups[shape.left] = shape.net
-        for left, right, left_offset, right_offset, y in joins:
+        for left, right, left_offset, right_offset, rows in joins:
             group = groups[left]
             self.add(Shape("poly", group, left, left_offset, right, right_offset,
-                           y - pad_y, y + pad_y, kind="strap"))
+                           rows[0] - pad_y, rows[-1] + pad_y, kind="strap"))
             old = groups[right]
             for shape in self.shapes:
                 if shape.layer == "poly" and shape.net == old:
