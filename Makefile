@@ -13,7 +13,7 @@ export OMP_NUM_THREADS := 1
 SETUP := .venv/.sarto-setup
 TIMED = /usr/bin/time -f "time of $@: %e s wall, %U s user, %S s system"
 
-.PHONY: all setup lib views test test-sizer sizing sizing-check check signoff clean $(TEMPLATES:%=lib-%)
+.PHONY: all setup lib views access-report test test-sizer sizing sizing-check check signoff clean $(TEMPLATES:%=lib-%)
 
 all: lib
 
@@ -40,6 +40,13 @@ views: lib
 	    cp build/$$template/$$view/* lib/sarto_$$template/$$view/; \
 	  done; \
 	done
+	$(MAKE) access-report
+
+# S, T and the kit's XOR cells side by side, from the committed LEF.
+access-report: $(SETUP)
+	$(PYTHON) -m sarto.access_compare --s-lef lib/sarto_s/lef/*.lef --t-lef lib/sarto_t/lef/*.lef \
+	  --kit-lef $$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef \
+	  --kit-cells sky130_fd_sc_hd__xor2_4 sky130_fd_sc_hd__xnor2_4 --out doc/pin_access_s_t.rst
 
 test: $(SETUP)
 	$(TIMED) $(PYTHON) -m pytest -q tests

@@ -31,12 +31,30 @@ The ``access`` bench of ``signoff/sarto_s.toml`` runs it on the committed LEF in
 and writes every pin's count to ``build/s/report/pin_access.md``. Kit cells never enter the
 least count.
 
+The ``access`` bench of ``signoff/sarto_t.toml`` is the same checker on ``lib/sarto_t/lef`` with
+``--template t``.
+
 Sign-off hands every command bench the extracted netlist of one cell. The checker requires that
 cell to be among the LEF files read, with its LEF signal pins equal to the netlist's signal
 ports, and fails otherwise. The least count itself is taken over every LEF read.
 
 A missing or garbled LEF, a shape on a layer the reader does not know, a POLYGON it cannot split
 into rectangles and a file with no signal pin all stop the check with an error.
+
+S beside T and the kit
+----------------------
+
+``python -m sarto.access_compare`` reuses the reader and the counter above to set every signal
+pin's count on S, on T and on the kit cell of the same name side by side. It writes
+``doc/pin_access_s_t.rst``, with the least count of each library and a list of the T pins under
+four points. We want four on every T pin, but that figure is tracked and never fails a build. Kit
+cells have the S row height and are counted on the S grid.
+
+``make access-report`` writes the page from the committed LEF, and ``make views`` runs it after
+copying new views in. ``tests/test_access_compare.py`` renders the page afresh and fails when the
+committed copy differs. S and T must hold the same cells with the same signal pins, and every kit
+cell named must exist and match one of ours. Anything else stops with an error naming the file or
+cell, and no page is written.
 
 Limits of the count
 -------------------
