@@ -180,3 +180,28 @@ From ``make sizing`` on template S (``doc/sizing_s.rst``):
   not, and the calibration inverter's P/N ratio of 1 differs from the cells' 1.5.
 - On the netlist that ``signoff extract`` writes, with resistance, xor2_4 is 7.5 % slower than on
   the sizing extraction, which has capacitance only.
+
+Findings on T
+-------------
+
+From ``make sizing`` on template T (``doc/sizing_t.rst``, run of 2026-12-20 05:03 UTC), set
+beside S in ``doc/sizing_s_t.rst``:
+
+- The calibration inverter on T gives tau = 35.8 ps against 27.6 ps on S, and an FO4 delay of
+  168 ps against 132 ps. Its poly runs from the N finger at the bottom of the cell to the P
+  finger at the top, about twice the length it has on S.
+- T's bands still bound xor2_4 and xnor2_4 before the delay saturates. At the widest point the
+  sensitivity of xnor2_4 is -23.6 %, and logical effort asks 1.498 um of N finger for its middle
+  inverter, where T holds 1.36 um.
+- At the same load of 16 unit inverters, the T cells are quicker than the S cells (inv_4 75
+  against 108 ps, xor2_4 259 against 334 ps, xnor2_4 283 against 316 ps) and take more energy
+  (xor2_4 250 against 202 fJ a cycle), because their fingers are wider.
+- inv_4's N fingers stay at the unit inverter's 0.65 um, and its P fingers go to the band's
+  widest, 1.995 um, because the rise is the worse edge at every point of its sweep.
+- Logical effort with T's tau predicts xor2_4 62 % slower than the simulation gives (the
+  simulation is 38 % under the prediction), against 24 % on S. We expect the cause to be the
+  calibration inverter's long poly, which weighs more on a least-width finger than on the
+  cells' wide ones, but no run has separated it.
+- On the netlist that ``signoff extract`` writes, with resistance, xor2_4 is 14.4 % slower than
+  on the sizing extraction (7.5 % on S), which we take to be the resistance of T's longer poly
+  and li1. This was not separated from other causes by a run.
