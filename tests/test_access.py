@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from sarto import kit_file
 from sarto.access import AccessError, Grid, Via, access_points, read_lef
 from sarto.rules import load as load_rules
 from sarto.template import load as load_template
@@ -29,13 +30,7 @@ def run(*arguments, netlist=None):
 
 
 def kit_lef():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
-    if not path.is_file():
-        pytest.fail(f"{path} is missing")
-    return path
+    return kit_file("libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef", "kit LEF")
 
 
 # POINTS ON LI1

@@ -1,10 +1,10 @@
-import os
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from sarto import kit_file
 from sarto.access import Grid, Via, access_points, read_lef
 from sarto.access_compare import compare, parser, render, report
 from sarto.rules import load as load_rules
@@ -16,13 +16,7 @@ REPORT = REPO / "doc" / "pin_access_s_t.rst"
 
 
 def kit_lef():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
-    if not path.is_file():
-        pytest.fail(f"{path} is missing")
-    return path
+    return kit_file("libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef", "kit LEF")
 
 
 def cases(*names):

@@ -13,16 +13,6 @@ from sarto.units import GRID_NM
 CASES = ROOT / "tests" / "cases" / "stick"
 
 
-@pytest.fixture(scope="module")
-def s_template():
-    return template_table.load("s")
-
-
-@pytest.fixture(scope="module")
-def rules():
-    return rule_table.load()
-
-
 def build(name, s_template, rules, sizes, drop=()):
     parsed = stick.parse(CASES / f"{name}.stick")
     return compact(parsed, s_template, rules, sizes, drop)

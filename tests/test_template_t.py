@@ -1,25 +1,20 @@
 import pytest
 
-from sarto import BuildError, ROOT, rules as rule_table, site_lef, stick, template as template_table
+from sarto import BuildError, ROOT, site_lef, stick, template as template_table
 from sarto.compactor import compact
 
 CASES = ROOT / "tests" / "cases" / "stick"
 T_FILE = ROOT / "tech" / "templates" / "t.toml"
 
 
-@pytest.fixture(scope="module")
-def t():
-    return template_table.load("t")
+@pytest.fixture
+def t(t_template):
+    return t_template
 
 
-@pytest.fixture(scope="module")
-def s():
-    return template_table.load("s")
-
-
-@pytest.fixture(scope="module")
-def rules():
-    return rule_table.load()
+@pytest.fixture
+def s(s_template):
+    return s_template
 
 
 def row_y(template, slot):
