@@ -59,6 +59,7 @@ class CellShapes:
         self.wire_shapes()
         self.gate_shapes()
         self.strip_shapes()
+        self.met1_drops()
         return self
 
     # HELPERS
@@ -269,6 +270,54 @@ class CellShapes:
         else:
             self.at("met1", net, index, along, y - across, y + across, line=wire.line, kind="pad")
 
+    def met1_drops(self):
+        """An mcon where a met1 wire crosses an li1 wire of its net; a met1 wire that then
+        meets no li1 of its net stops the build, because it would float."""
+        vias = {(shape.net, shape.left, (shape.y0 + shape.y1) // 2)
+                for shape in self.shapes if shape.layer == "mcon"}
+        for metal in (wire for wire in self.wires if wire.layer == "met1"):
+            for local in (wire for wire in self.wires if wire.layer == "li1" and wire.net == metal.net):
+                if metal.kind == local.kind:
+                    continue
+                vertical, horizontal = (metal, local) if metal.kind == "vertical" else (local, metal)
+                y = horizontal.tracks[0]
+                if self.touch(vertical, horizontal) and (metal.net, vertical.left, y) not in vias:
+                    self.mcon(metal.net, vertical.left, y, metal)
+                    vias.add((metal.net, vertical.left, y))
+
+        # every run of joined met1 wires needs an mcon somewhere
+        metals = [wire for wire in self.wires if wire.layer == "met1"]
+        runs = {id(wire): {id(wire)} for wire in metals}
+        for first in metals:
+            for second in metals:
+                if first.net == second.net and runs[id(first)] is not runs[id(second)] \
+                        and self.touch(first, second):
+                    joined = runs[id(first)] | runs[id(second)]
+                    for key in joined:
+                        runs[key] = joined
+        for metal in metals:
+            run = [wire for wire in metals if id(wire) in runs[id(metal)]]
+            if not any(net == metal.net and self.reaches(wire, index, y)
+                       for net, index, y in vias for wire in run):
+                raise BuildError(f"{self.where(metal.line)}: met1 wire of {metal.net} meets no li1 "
+                                 f"of its net, so it would float")
+
+    def touch(self, first, second):
+        """True when two wires meet on the grid of columns and tracks."""
+        if first.kind == second.kind == "vertical":
+            return first.left == second.left and min(first.tracks) <= max(second.tracks) \
+                and min(second.tracks) <= max(first.tracks)
+        if first.kind == second.kind == "horizontal":
+            return first.tracks == second.tracks and first.left <= second.right and second.left <= first.right
+        vertical, horizontal = (first, second) if first.kind == "vertical" else (second, first)
+        return self.reaches(vertical, vertical.left, horizontal.tracks[0]) and self.covers(horizontal, vertical.left)
+
+    def reaches(self, wire, index, y):
+        """True when the point (column index, y) lies on the wire's track line."""
+        if wire.kind == "vertical":
+            return wire.left == index and min(wire.tracks) <= y <= max(wire.tracks)
+        return wire.tracks[0] == y and self.covers(wire, index)
+
     def met1_over(self, net, index, y):
         """The met1 wire of net that reaches the point (column index, y), if any."""
         for wire in self.wires:
@@ -362,8 +411,11 @@ class CellShapes:
                 else:
                     targets.extend((wire.tracks[0] - contact, wire.tracks[0] + contact))
             elif wire.kind == "vertical" and wire.left == index:
-                near = min(wire.tracks, key=lambda y: abs(y - sum(diffusion) / 2))
-                targets.append(near)
+                near = self.nearest_track(wire, diffusion)
+                if wire.layer == "li1":
+                    targets.append(near)
+                else:
+                    targets.extend((near - contact, near + contact))
         if not targets:
             return                # an uncontacted series node
 
@@ -412,11 +464,20 @@ class CellShapes:
                              f"without crossing another net")
         self.at("li1", net, index, li_half, bar_low, bar_high, line=column.line, kind="bar")
 
-        # met1 wires of this net take an mcon on the bar
+        # met1 wires of this net take an mcon on the bar: a horizontal one where it crosses,
+        # a vertical one at this column at its end nearest the diffusion
         for wire in self.wires:
-            if wire.net == net and wire.layer == "met1" and wire.kind == "horizontal" \
-                    and self.covers(wire, index) and wire.slot[0] in {row, "mid"}:
+            if wire.net != net or wire.layer != "met1":
+                continue
+            if wire.kind == "horizontal" and self.covers(wire, index) and wire.slot[0] in {row, "mid"}:
                 self.mcon(net, index, wire.tracks[0], wire)
+            elif wire.kind == "vertical" and wire.left == index:
+                self.mcon(net, index, self.nearest_track(wire, diffusion), wire)
+
+    @staticmethod
+    def nearest_track(wire, diffusion):
+        """The end track of a vertical wire nearest the middle of a diffusion."""
+        return min(wire.tracks, key=lambda y: abs(y - sum(diffusion) / 2))
 
 
 def derive(stick, template, rules, sizes):

@@ -1,6 +1,7 @@
 import pytest
 
-from sarto import BuildError, ROOT, site_lef, stick, template as template_table
+from sarto import BuildError, ROOT, build, magic, site_lef, stick, template as template_table
+from sarto.column_order import layout_fingers
 from sarto.compactor import compact
 
 CASES = ROOT / "tests" / "cases" / "stick"
@@ -211,3 +212,31 @@ def test_gate_takes_a_contact_on_each_mid_row_its_wires_name_under_one_pad(t, s,
         # one poly pad from below the lowest contact to above the highest, licon.8a past each
         reach = rules.licon_size // 2 + rules.poly_licon_enclosure_end
         assert [(pad.y0, pad.y1) for pad in pads] == [(rows[0] - reach, rows[-1] + reach)]
+
+
+@pytest.mark.parametrize("name", ["s", "t"])
+def test_vertical_met1_at_a_strip_drops_an_mcon_on_each_bar(name, rules, tmp_path):
+    template = template_table.load(name)
+    parsed = stick.parse(CASES / "inv_4_met1_riser.stick")
+    compactor, x, width = compact(parsed, template, rules, {"MN": (650, 4), "MP": (975, 4)})
+    riser = parsed.column_index("s4", 0)
+    vias = sorted(shape.y0 + rules.mcon_size // 2 for shape in compactor.shapes
+                  if shape.layer == "mcon" and shape.left == riser)
+    assert vias == [template.slot_y("n", 1, "test"), template.slot_y("p", 0, "test")]
+
+
+def test_met1_riser_keeps_the_drains_on_y_once_extracted(tmp_path):
+    (tmp_path / "mag").mkdir()
+    build.layout("t", "inv_4", sizes={"MN": (650, 4), "MP": (975, 4)}, mag_dir=tmp_path / "mag",
+                 stick_file=CASES / "inv_4_met1_riser.stick")
+    magic.run(tmp_path / "mag" / "sarto_t__inv_4.mag", tmp_path / "run")
+    fingers = layout_fingers(tmp_path / "run" / "sarto_t__inv_4.ext")
+    nets = {net for row in fingers.values() for finger in row for net in finger.diffusion}
+    assert nets == {"Y", "VGND", "VPWR"}
+
+
+@pytest.mark.parametrize("name", ["s", "t"])
+def test_met1_wire_that_meets_nothing_of_its_net_fails_with_its_line(name, rules):
+    template = template_table.load(name)
+    with pytest.raises(BuildError, match=r"floating_met1\.stick:13: met1 wire of Y meets no li1 of its net"):
+        compact(stick.parse(CASES / "floating_met1.stick"), template, rules, {"MN": (420, 1), "MP": (420, 1)})
