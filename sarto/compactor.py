@@ -34,6 +34,7 @@ class Compactor:
         self.drop = set(drop)
         self.shapes = cell_shapes.shapes
         self.wires = cell_shapes.wires
+        self.islands = cell_shapes.islands
         self.graph = nx.DiGraph()
         self.grid_columns = set()     # columns of pins that sit on the access grid
 
@@ -81,6 +82,16 @@ class Compactor:
                     if self.exempt(a, b) or self.exempt(b, a) or not a.interacts(b, spacing):
                         continue
                     self._separate(a, b, spacing, rule)
+
+        # diffusion past the end gates of each island, which an end strip without contacts
+        # would not give
+        rules = self.rules
+        reach = rules.licon_size // 2 + rules.diff_licon_enclosure
+        extension = rules.gate_length // 2 + rules.diff_gate_extension - reach
+        for island in self.islands:
+            why = f"{rules.names['diff_gate_extension']} at the end of {island.ident}"
+            self.constrain(island.first, island.first + 1, extension, why)
+            self.constrain(island.last - 1, island.last, extension, why)
 
         for shape in self.shapes:
             rule = self.EDGE.get(shape.layer)

@@ -35,6 +35,33 @@ def subtract(rect, holes):
     return pieces
 
 
+def bridges(pieces, spacing):
+    """Fillers for the gaps under spacing between shapes of one net, given as (net, rect).
+
+    The compactor exempts one net's shapes from spacing, so two of them can face each other
+    across a slot that no rule allows. The filler spans the slot where the two shapes face,
+    and no other net can lie there, because it would be within spacing of both."""
+    candidates = []
+    for number, (net, first) in enumerate(pieces):
+        for other, second in pieces[number + 1:]:
+            if other != net:
+                continue
+            low_y, high_y = max(first[1], second[1]), min(first[3], second[3])
+            low_x, high_x = max(first[0], second[0]), min(first[2], second[2])
+            if high_y > low_y:
+                left, right = sorted((first, second))
+                if 0 < right[0] - left[2] < spacing:
+                    candidates.append((net, (left[2], low_y, right[0], high_y)))
+            if high_x > low_x:
+                lower, upper = sorted((first, second), key=lambda rect: rect[1])
+                if 0 < upper[1] - lower[3] < spacing:
+                    candidates.append((net, (low_x, lower[3], high_x, upper[1])))
+
+    # a slot that other shapes of the net already fill needs nothing
+    return [rect for net, rect in candidates
+            if subtract(rect, [other for name, other in pieces if name == net])]
+
+
 def draw(stick, template, rules, sizes, drop=(), ports=None):
     """Compact a stick on a template and return the cell's drawn layout.
 
@@ -47,8 +74,12 @@ def draw(stick, template, rules, sizes, drop=(), ports=None):
         return (column_x[shape.left] + shape.left_offset, shape.y0,
                 column_x[shape.right] + shape.right_offset, shape.y1)
 
+    bridged = {"locali": [], "metal1": [], "poly": []}
     for shape in compactor.shapes:
         rect = span(shape)
+        layer = {"li1": "locali", "met1": "metal1", "poly": "poly"}.get(shape.layer)
+        if layer is not None:
+            bridged[layer].append((shape.net, rect))
         if shape.layer == "diff":
             layers["ndiff" if shape.island.row == "n" else "pdiff"].append(rect)
         elif shape.layer == "tap":
@@ -67,6 +98,10 @@ def draw(stick, template, rules, sizes, drop=(), ports=None):
             layers["viali"].append(rect)
         elif shape.layer == "met1":
             layers["metal1"].append(rect)
+
+    # slots under spacing between shapes of one net
+    for layer, rule in (("locali", "li_spacing"), ("metal1", "met1_spacing"), ("poly", "poly_spacing")):
+        layers[layer].extend(bridges(bridged[layer], rules[rule]))
 
     # rails and their mcons, one per site
     li_half = template.rail_li1_width // 2

@@ -230,9 +230,13 @@ class CellShapes:
                 self.at("licon", net, index, contact, y - contact, y + contact, line=column.line)
                 self.at("li1", net, index, contact + rules.li_licon_enclosure_end,
                         y - contact, y + contact, line=column.line, kind="pad")
+            # one mcon a gate: mcons on neighbouring rows would sit under ct.2, and the poly
+            # pad joins the rows anyway
+            for y in rows:
                 via = self.met1_over(net, index, y)
                 if via is not None:
                     self.mcon(net, index, y, via)
+                    break
             # one pad over every row, because pads on neighbouring rows would sit 0.01 um apart
             self.at("poly", group, index, pad_x, rows[0] - pad_y, rows[-1] + pad_y, line=column.line,
                     kind="pad")
@@ -275,15 +279,25 @@ class CellShapes:
         meets no li1 of its net stops the build, because it would float."""
         vias = {(shape.net, shape.left, (shape.y0 + shape.y1) // 2)
                 for shape in self.shapes if shape.layer == "mcon"}
+        reach = self.rules.mcon_size + self.rules.mcon_spacing
         for metal in (wire for wire in self.wires if wire.layer == "met1"):
             for local in (wire for wire in self.wires if wire.layer == "li1" and wire.net == metal.net):
                 if metal.kind == local.kind:
                     continue
                 vertical, horizontal = (metal, local) if metal.kind == "vertical" else (local, metal)
-                y = horizontal.tracks[0]
-                if self.touch(vertical, horizontal) and (metal.net, vertical.left, y) not in vias:
-                    self.mcon(metal.net, vertical.left, y, metal)
-                    vias.add((metal.net, vertical.left, y))
+                index, y = vertical.left, horizontal.tracks[0]
+                if not self.touch(vertical, horizontal) or (metal.net, index, y) in vias:
+                    continue
+                near = [other for net, column, other in vias
+                        if net == metal.net and column == index and abs(other - y) < reach]
+                if near and y in self.contacts.get(index, ((), None))[0]:
+                    continue          # on a contacted gate, whose poly pad joins its rows
+                if near:
+                    raise BuildError(f"{self.where(metal.line)}: met1 wire of {metal.net} would drop "
+                                     f"two mcons under {self.rules.names['mcon_spacing']} at "
+                                     f"{self.stick.columns[index].label}")
+                self.mcon(metal.net, index, y, metal)
+                vias.add((metal.net, index, y))
 
         # every run of joined met1 wires needs an mcon somewhere
         metals = [wire for wire in self.wires if wire.layer == "met1"]

@@ -275,22 +275,3 @@ def test_met1_on_the_contact_row_takes_an_mcon_on_each_pad_it_crosses(s_template
     pads = [shape for shape in compactor.shapes if shape.layer == "met1" and shape.kind == "pad"]
     # a pad long in x, along the wire
     assert {(shape.left_offset, shape.y0, shape.y1) for shape in pads} == {(-145, row - 115, row + 115)}
-
-
-# LISTED MISSES
-
-@pytest.mark.xfail(strict=True, reason="listed miss: shapes of one net are exempt from spacing, "
-                                       "so a loop of one net's li1 can close round a hole under li.3")
-def test_li1_of_one_net_keeps_li_3_across_a_hole(s_template, rules):
-    compactor, x, width = build("same_net_loop", s_template, rules, {"MN": (420, 1), "MP": (420, 1)})
-
-    def box(shape):
-        return (x[shape.left] + shape.left_offset, shape.y0, x[shape.right] + shape.right_offset, shape.y1)
-
-    pieces = [box(shape) for shape in compactor.shapes if shape.layer == "li1" and shape.net == "LO"]
-    for first in pieces:
-        for second in pieces:
-            gap_x = max(second[0] - first[2], first[0] - second[2])
-            gap_y = max(second[1] - first[3], first[1] - second[3])
-            if gap_x > 0 and gap_y <= 0:
-                assert gap_x >= rules.li_spacing, (first, second)
