@@ -27,6 +27,16 @@ class Template:
             self.grid_x_offset = nm(table["grid_x_offset"], f"{where}: grid_x_offset")
             self.lef_site_file = table["lef_site_file"]
             self.own_site = self._own_site(table.get("own_site"), where)
+            kit_site = isinstance(self.lef_site_file, str) and self.lef_site_file.startswith("$PDK_ROOT/")
+            if kit_site and self.own_site is not None:
+                raise BuildError(f"{where}: own_site is for a site of our own, and lef_site_file "
+                                 f"names the kit's")
+            if not kit_site and self.own_site is None:
+                raise BuildError(f"{where}: lef_site_file is not the kit's, so own_site must state "
+                                 f"the site's class and symmetry")
+            if not kit_site and self.lef_site_file != f"lib/sarto_{self.name}/tlef/{self.site}.tlef":
+                raise BuildError(f"{where}: lef_site_file of our own site must be "
+                                 f"lib/sarto_{self.name}/tlef/{self.site}.tlef, where make views puts it")
             rails = table["rails"]
             self.rail_met1_width = nm(rails["met1_width"], f"{where}: rails.met1_width")
             self.rail_li1_width = nm(rails["li1_width"], f"{where}: rails.li1_width")
@@ -50,10 +60,27 @@ class Template:
 
         if self.height % self.track_pitch:
             raise BuildError(f"{where}: height is not a whole number of tracks")
+        self._check_slots(where)
         for band in ("n", "p"):
             low, high = self.bands[band]
             if high - low < 420:
                 raise BuildError(f"{where}: bands.{band} is narrower than the least finger")
+
+    def _check_slots(self, where):
+        """Slots rise through n, mid and p, lie between the rails, and mid rows lie in npc."""
+        last = self.height // self.track_pitch - 2
+        previous = 0
+        for band in SLOT_BANDS:
+            tracks = self.slots[band]
+            if tracks != sorted(tracks) or tracks[0] <= previous and band != "n":
+                raise BuildError(f"{where}: slots.{band} must rise, above the slots of the band below")
+            if tracks[0] < 1 or tracks[-1] > last:
+                raise BuildError(f"{where}: slots.{band} must lie on tracks 1 to {last}, between the rails")
+            previous = tracks[-1]
+        low, high = self.bands["npc"]
+        for track in self.slots["mid"]:
+            if not low < self.track_y(track) < high:
+                raise BuildError(f"{where}: slots.mid track {track} lies outside the npc band")
 
     @staticmethod
     def _own_site(value, where):
@@ -63,6 +90,12 @@ class Template:
         if not isinstance(value, dict) or set(value) != {"class", "symmetry"} or \
                 not all(isinstance(entry, str) for entry in value.values()):
             raise BuildError(f"{where}: own_site must hold exactly class and symmetry, as strings")
+        symmetry = value["symmetry"].split()
+        if not symmetry or len(set(symmetry)) != len(symmetry) or not set(symmetry) <= {"X", "Y", "R90"}:
+            raise BuildError(f"{where}: own_site.symmetry {value['symmetry']!r} must be X, Y or R90, "
+                             f"or several of them")
+        if value["class"] != "CORE":
+            raise BuildError(f"{where}: own_site.class {value['class']!r} must be CORE")
         return dict(value)
 
     @staticmethod

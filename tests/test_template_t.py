@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from sarto import BuildError, ROOT, build, magic, site_lef, stick, template as template_table
@@ -240,3 +242,41 @@ def test_met1_wire_that_meets_nothing_of_its_net_fails_with_its_line(name, rules
     template = template_table.load(name)
     with pytest.raises(BuildError, match=r"floating_met1\.stick:13: met1 wire of Y meets no li1 of its net"):
         compact(stick.parse(CASES / "floating_met1.stick"), template, rules, {"MN": (420, 1), "MP": (420, 1)})
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('symmetry = "Y"', 'symmetry = "Q"', "own_site.symmetry 'Q' must be X, Y or R90"),
+    ('class = "CORE"', 'class = "PAD"', "own_site.class 'PAD' must be CORE"),
+    ("mid = [5, 6, 7]", "mid = [5, 6, 20]", "slots.mid must lie on tracks 1 to 13"),
+    ("p = [8, 9, 10, 11, 12, 13]", "p = [8, 9, 10, 11, 12, 14]", "slots.p must lie on tracks 1 to 13"),
+    ("n = [1, 2, 3, 4]", "n = [0, 1, 2, 3]", "slots.n must lie on tracks 1 to 13"),
+    ("mid = [5, 6, 7]", "mid = [6, 5, 7]", "slots.mid must rise"),
+    ("mid = [5, 6, 7]", "mid = [4, 5, 6]", "slots.mid must rise, above the slots of the band below"),
+    ("npc = [1.685, 2.735]", "npc = [1.685, 2.40]", "slots.mid track 7 lies outside the npc band"),
+    ('lef_site_file = "lib/sarto_t/tlef/sarto_t.tlef"', 'lef_site_file = "lib/sarto_t/sarto_t.tlef"',
+     "must be lib/sarto_t/tlef/sarto_t.tlef"),
+])
+def test_t_file_with_a_wrong_site_or_slot_fails_naming_it(old, new, message, tmp_path):
+    text = T_FILE.read_text()
+    assert old in text
+    broken = tmp_path / "t.toml"
+    broken.write_text(text.replace(old, new))
+    with pytest.raises(BuildError, match=re.escape(message)):
+        template_table.load(broken)
+
+
+def test_t_file_without_its_own_site_fails(tmp_path):
+    text = T_FILE.read_text()
+    start = text.index("[own_site]")
+    broken = tmp_path / "t.toml"
+    broken.write_text(text[:start] + text[text.index("[rails]"):])
+    with pytest.raises(BuildError, match="lef_site_file is not the kit's, so own_site must state"):
+        template_table.load(broken)
+
+
+def test_kit_site_with_an_own_site_fails(tmp_path):
+    broken = tmp_path / "s.toml"
+    broken.write_text((ROOT / "tech" / "templates" / "s.toml").read_text()
+                      + '\n[own_site]\nclass = "CORE"\nsymmetry = "Y"\n')
+    with pytest.raises(BuildError, match="own_site is for a site of our own"):
+        template_table.load(broken)
