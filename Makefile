@@ -67,14 +67,24 @@ sizing: $(SETUP)
 
 # Each committed sizing point simulated again; fails when a delay moved.
 sizing-check: $(SETUP)
+	status=0; \
 	for template in $(TEMPLATES); do \
-	  $(TIMED) $(PYTHON) -m sarto.sizer check --template $$template --jobs $(JOBS) || exit 1; \
-	done
+	  $(TIMED) $(PYTHON) -m sarto.sizer check --template $$template --jobs $(JOBS) || status=1; \
+	done; \
+	exit $$status
 
+# Every configuration runs, whatever the one before gave.
 signoff: lib
+	status=0; \
 	for template in $(TEMPLATES); do \
-	  $(TIMED) signoff run signoff/sarto_$$template.toml || exit 1; \
-	done
+	  $(TIMED) signoff run signoff/sarto_$$template.toml || status=1; \
+	done; \
+	exit $$status
+
+# make check keeps going past a failed part, so one run shows every verdict.
+ifeq ($(MAKECMDGOALS),check)
+MAKEFLAGS += --keep-going
+endif
 
 check: test sizing-check signoff
 
