@@ -2,7 +2,7 @@ Design review
 =============
 
 The first table holds the findings of the review of the plan (R1 to R9) and the cases of the
-second review (C1 and C2). Each row names the test or run that covers it. A part that is not
+second review (C1 and C2). The last table holds the review of template T (V1 to V15). Each row names the test or run that covers it. A part that is not
 built yet points at its row in ``signoff/pending``.
 
 .. list-table::
@@ -28,15 +28,15 @@ built yet points at its row in ``signoff/pending``.
      - blocks the mission
      - Wires and pins name a band slot (``n:1``, ``mid:0``, ``p:2``), and each template maps
        slots to tracks. A slot that the template lacks stops the build, naming the stick line.
-     - ``test_slot_the_template_lacks_fails_with_its_line``. Building every stick on T waits
-       for T (pending ``sarto:template:t``).
+     - ``test_slot_that_neither_template_folds_fails_with_its_line`` on S and T, and ``make
+       lib``, which builds every stick on both templates in CI.
    * - R3
      - Magic grows npc only 0.1 um around a poly contact, which left npc gaps at the cell edge.
      - blocks DRC
      - The .mag writer adds ``MASKHINTS_NPC`` from the template's npc band, beside NSDM, PSDM
        and HVTP.
      - ``test_mag_writer_adds_every_band_hint``. ``signoff run`` abutment on S, with three kit
-       cells, in every CI run. T waits for T.
+       cells, and on T, in every CI run.
    * - R4
      - Hdl21 and the plain writer wrote different CDL text, so a fallback broke ``[[rebuilt]]``.
      - blocks CI on fallback
@@ -73,7 +73,8 @@ built yet points at its row in ``signoff/pending``.
      - T's middle band holds two poly-contact rows, not three.
      - minor
      - T's P band starts at 2.87 um.
-     - Not built yet (pending ``sarto:template:t``).
+     - ``test_p_band_bottom_meets_licon_9_from_the_last_contact_row``, and ``signoff run`` drc
+       and abutment on T.
    * - C1
      - The logic cells' full-width implant bands, written as mask hints on the tap, would put
        psdm over the well tap and nsdm over the substrate tap, under the implant that Magic
@@ -92,10 +93,11 @@ built yet points at its row in ``signoff/pending``.
      - Held for the plan, fixed for the mid band: a template may map several slots to one
        track, and S maps ``mid:0`` to ``mid:2`` onto its one contact row. The compactor holds
        shapes that share a track apart in x, and stops with the stick lines where they cross.
-       The extra n and p slots of T are mapped when T is built.
-     - ``test_s_folds_the_mid_slots_onto_its_contact_row`` and
-       ``test_folded_wires_that_overlap_in_x_fail``. T waits for T
-       (pending ``sarto:template:t``).
+       S also folds T's extra n and p slots (n:2 and n:3 onto track 2, p:3 to p:5 onto
+       track 6).
+     - ``test_s_folds_the_mid_slots_onto_its_contact_row``,
+       ``test_folded_wires_that_overlap_in_x_fail``, ``test_s_folds_every_extra_slot_of_t`` and
+       ``test_stick_on_the_extra_slots_of_t_builds_on_both_templates``.
 
 Found while building
 --------------------
@@ -216,3 +218,141 @@ Found while building
      - minor
      - Python's own ``~`` is used, whose lowest bit is the inverse.
      - ``test_not_binds_tighter_than_and`` in ``tests/test_spice_measurements.py``.
+   * - D6
+     - The sizing report gave logical effort against simulation with its sense swapped: on T it
+       read +62 % from the prediction where the simulation is 38 % under it.
+     - minor
+     - The report gives the simulation's difference from the prediction.
+     - ``test_report_gives_the_simulation_against_the_prediction_with_its_sign``.
+
+Review of template T
+--------------------
+
+Template T and the retargeting of the five central cells onto it changed the plan: T's edges sit
+on the rules that bind them rather than on the plan's proposal, S folds T's extra slots, a gate
+takes a contact on every mid row its net's wires name, and a vertical wire contacts a gate only
+at the mid slots it names. Three reviewers who had no part in the change each hunted one kind of
+failure (ordinary operation; limits, errors and mode changes; budgets and CI) on the built
+cells, with the kit and tools on this machine, and stopped at five. Rows V1 to V4 were found
+while building T, before the review, and V15 while writing the test of V11. Findings that two
+reviewers made are one row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 30
+
+   * - case
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - V1
+     - A vertical wire at a gate column was taken to contact the gate on every mid row it
+       passed. On T the tie's HI wire from mid:0 to p:0 passes all three rows, and the build
+       stopped.
+     - blocks the cells on T
+     - A vertical wire contacts a gate only at the mid slots it names.
+     - ``test_vertical_wire_contacts_a_gate_only_at_its_mid_end``, and the tie in ``signoff
+       run`` on T.
+   * - V2
+     - inv_4's A and the tie's LO had 2 access points on T, as on S, under the four we want on
+       every T pin.
+     - degrades a result
+     - A gate may take contacts on several mid rows under one poly pad, and inv_4's A runs on
+       mid:0 and mid:1, which S folds onto one track. The tie's LO column climbs to mid:2. The
+       least count on T is 4.
+     - ``doc/pin_access_s_t.rst``, held to its generator by ``tests/test_access_compare.py``,
+       and the ``access`` bench on T.
+   * - V3
+     - The first T tie closed a loop of LO's li1 round a hole 0.05 um wide, under li.3. The
+       compactor exempts one net's shapes from spacing, and only Magic saw it.
+     - blocks DRC
+     - The drawing fills any slot under spacing between two shapes of one net (li1, met1 and
+       poly).
+     - ``test_loop_of_one_net_round_a_narrow_hole_is_drc_clean`` on S and T, with Magic.
+   * - V4
+     - The plan's T column put nwell at 2.38 um, the N band top at 1.535 um and npc near 1.69
+       to 2.74 um, none of them on a rule.
+     - minor
+     - Each edge sits on its binding rule (``doc/templates.rst``, Template T): N top 1.595 by
+       licon.14 and npc.4, nwell 2.69 by difftap.8, npc 1.685 to 2.735 by licon.15.
+     - ``tests/test_template_t.py``, a hand sum for every number, and ``signoff run`` drc and
+       abutment on T with fingers at the widest and at the sized widths.
+   * - V5
+     - A vertical met1 wire at a strip took no mcon, so a stick whose riser is on met1 built
+       DRC-clean with its drains cut off from the output.
+     - blocks LVS
+     - A met1 wire drops an mcon onto its strip's bar and where it crosses li1 of its net, and a
+       run of met1 that meets nothing of its net stops the build with its line.
+     - ``test_vertical_met1_at_a_strip_drops_an_mcon_on_each_bar``,
+       ``test_met1_riser_keeps_the_drains_on_y_once_extracted`` and
+       ``test_met1_wire_that_meets_nothing_of_its_net_fails_with_its_line``.
+   * - V6
+     - On T the band bounds xor2_4 and xnor2_4 before the sensitivity reaches -2 %, as on S,
+       and xnor2_4's four stages sit at a stage effort of 2.06, under 2.4.
+     - degrades a result
+     - None yet. The report names the band as the bound. More fingers need a new stick.
+     - ``doc/sizing_t.rst``; pending ``sarto:stages:xnor2_4_t``.
+   * - V7
+     - ``signoff/sarto_t.toml`` planted no pin_off_grid fault, though T's access grid comes
+       from its own template file.
+     - minor
+     - The fault is planted on T too.
+     - ``signoff run`` faults on T.
+   * - V8
+     - A t.toml with no own_site, a symmetry of Q, a mid row outside npc or a slot on a rail
+       track loaded without complaint.
+     - minor
+     - The template refuses each, naming it; own_site is required exactly when the site is
+       not the kit's.
+     - ``test_t_file_with_a_wrong_site_or_slot_fails_naming_it`` and the two tests after it.
+   * - V9
+     - The rows above that cited the removed pending row ``sarto:template:t`` were stale.
+     - minor
+     - R2, R3, R9 and C2 name their runs and tests on T.
+     - This table.
+   * - V10
+     - With inv_4's two-row trick on an input that a met1 wire drops onto, the gate took an
+       mcon on each row, 0.17 um apart, under ct.2, on T only.
+     - blocks DRC on T
+     - A gate takes one mcon over all its rows, and a met1 crossing that would land a second
+       mcon under ct.2 stops the build.
+     - ``test_gate_on_two_rows_under_a_met1_drop_takes_one_mcon_on_t``, with Magic.
+   * - V11
+     - Two gate pads of one net joined over met1 across a rail strip faced each other 0.09 um
+       apart, under li.3, on S and T.
+     - blocks DRC
+     - As V3.
+     - ``test_facing_pads_of_one_net_are_drc_clean`` on S and T, with Magic.
+   * - V12
+     - The pin-access count takes a point one track from the pin's own mcon, which a router's
+       via cannot use (ct.2), because the LEF carries no cuts.
+     - degrades a result
+     - None yet. Without such points B of xor2_4 and xnor2_4 keeps 2 on S and 4 on T.
+     - ``tests/test_access_probe.py`` (expected to fail, listed); pending
+       ``sarto:access:own_mcons``.
+   * - V13
+     - The FO4 sentence of the sizing report gave the chain against the fit with its sense
+       swapped, and reports could drift from their generator because the record held only the
+       committed points.
+     - minor
+     - The record holds every point and a digest of the sizer's inputs, the reports are
+       rendered from it, and the FO4 sign is fixed.
+     - ``tests/test_sizer.py`` renders every sizing report from its record; ``make
+       sizing-check`` fails on a record made from other inputs.
+   * - V14
+     - ``make check`` stopped at its first failed part, so a failure on S hid T's sign-off
+       verdict, and every fault build made both templates.
+     - degrades a result
+     - ``make check`` keeps going and runs both configurations, and each fault builds its own
+       template.
+     - ``.ci/run``, which prints each part's time.
+   * - V15
+     - An end strip with no contact left the diffusion 0.2 um past the gate, under poly.7.
+     - blocks DRC
+     - The compactor holds poly.7 at both ends of every diffusion.
+     - ``test_end_strip_without_contacts_keeps_poly_7`` and
+       ``test_end_strip_without_contacts_is_drc_clean``.
+
+Not taken up: time limits on Magic, ngspice and sign-off runs, which the budgets reviewer asked
+for. Our runs are limited by count and not by seconds, and CI's own limit ends a run that hangs.
