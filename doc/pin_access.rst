@@ -71,5 +71,9 @@ Limits of the count
      - Accepted, because the router's wire adds the area.
    * - A pad at the cell's left or right edge is not checked against a neighbouring cell's met1.
      - A neighbour's met1 near the shared edge can take a point away in a block.
+   * - The LEF carries no cuts, so a point one track from the pin's own mcon is counted,
+       though a router's via there would sit 0.17 um from that mcon, under ct.2 (0.19 um).
+     - B of xor2_4 and xnor2_4 counts one point too many on S and on T
+       (``tests/test_access_probe.py``, pending ``sarto:access:own_mcons``).
    * - A pin drawn only on met1 has no li1, so it has no points.
      - The kit's sky130_fd_sc_hd__xor2_4 X counts 0, though a router reaches it on met1.
