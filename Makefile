@@ -13,7 +13,7 @@ export OMP_NUM_THREADS := 1
 SETUP := .venv/.sarto-setup
 TIMED = /usr/bin/time -f "time of $@: %e s wall, %U s user, %S s system"
 
-.PHONY: all setup lib views access-report test test-sizer sizing sizing-check check signoff clean $(TEMPLATES:%=lib-%)
+.PHONY: all setup lib views access-report test test-sizer sizing sizing-report sizing-check check signoff clean $(TEMPLATES:%=lib-%)
 
 all: lib
 
@@ -65,7 +65,15 @@ sizing: $(SETUP)
 	$(PYTHON) -m sarto.sizer compare --template $(TEMPLATES)
 	$(MAKE) views
 
-# Each committed sizing point simulated again; fails when a delay moved.
+# The reports again from the committed records, without a sweep.
+sizing-report: $(SETUP)
+	for template in $(TEMPLATES); do \
+	  $(PYTHON) -m sarto.sizer report --template $$template || exit 1; \
+	done
+	$(PYTHON) -m sarto.sizer compare --template $(TEMPLATES)
+
+# Each committed sizing point simulated again; fails when a record's inputs
+# changed, or when a delay, input capacitance or energy moved.
 sizing-check: $(SETUP)
 	for template in $(TEMPLATES); do \
 	  $(TIMED) $(PYTHON) -m sarto.sizer check --template $$template --jobs $(JOBS) || exit 1; \

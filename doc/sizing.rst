@@ -13,8 +13,20 @@ template's band holds. The Levenberg-Marquardt study of the paper comes later (p
 ``make sizing`` runs the whole study and rewrites ``sizes/<template>/`` for inv_4, xor2_4 and
 xnor2_4, the record ``sizes/<template>/sizing.toml`` and the report ``doc/sizing_<template>.rst``,
 and then the committed views. tie and tap keep their hand-written least widths. CI runs
-``make sizing-check``, which simulates each committed point again and fails when its delay has
-moved by more than 2 %, or when the fitted FO4 delay lies more than 10 % from a fanout-4 chain.
+``make sizing-check``, which simulates each committed point again and fails when its delay, input
+capacitance or energy has moved by more than 2 %, or when the fitted FO4 delay lies more than
+10 % from a fanout-4 chain.
+
+The record holds the whole study and not only the committed points: every sweep point of every
+cell with its widths and figures, how the bound was found, the calibration, the aids, the
+sign-off extraction point and the tool versions. The report is rendered from the record alone, so
+``python -m sarto.sizer report --template <template>`` (``make sizing-report``) rewrites it after a
+change of wording without a sweep, and a test holds the committed reports equal to their records.
+The record also keeps the sha256 of every file that shapes a point: the sticks of the three cells,
+the tap and the inverter aid, the template, ``tech/sky130_rules.toml``, ``cells/paths.toml``,
+``cells/cells.toml`` and the sources of the compactor, the drawing, Magic and ngspice runs and the
+sizer. ``make sizing-check`` compares them before it simulates anything and fails with the names of
+the files that changed, because a record made from other inputs says nothing of today's layouts.
 
 Two inverters
 -------------
@@ -154,9 +166,13 @@ Checks
      - inv_4's committed figures against C V^2 of its load and against its gate area times the
        oxide capacitance
      - ``tests/test_sizer.py``
-   * - committed delays
-     - simulated again, within 2 %
-     - ``make sizing-check`` in CI
+   * - committed delay, input capacitance and energy
+     - simulated again, within 2 %, once every input still has its recorded digest
+     - ``make sizing-check`` in CI; ``tests/test_sizer.py`` for the bound and the digests
+   * - the record and the reports
+     - a missing, garbled or incomplete record fails with its name; each report rendered again
+       from its record, byte for byte
+     - ``tests/test_sizer.py``
    * - logical effort against simulation, and the sizing extraction against ``signoff
        extract``
      - reported at xor2_4's committed point, as figures and not pass marks

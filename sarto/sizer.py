@@ -1,13 +1,17 @@
 """The sizer: calibration, logical-effort sweep and stage count of the central cells.
 
 `sweep` runs the whole study for one template and writes its sizes files, its record and its
-report; `check` re-simulates the committed points. Each point is compacted, extracted by
-Magic and simulated by ngspice in a folder of its own."""
+report, which `report` renders again from the record alone; `check` re-simulates the committed
+points. Each point is compacted, extracted by Magic and simulated by ngspice in a folder of its
+own."""
 
 import argparse
 import datetime
+import hashlib
+import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -24,9 +28,14 @@ AID_STICK = ROOT / "cells" / "aids" / "inverter.stick"
 AID_PORTS = (["A", "VGND", "VNB", "VPB", "VPWR", "Y"], {"A"}, {"Y"})
 KIT_UNIT_NM = {"nfet": 650, "pfet": 1000}       # sky130_fd_sc_hd__inv_1, the kit's drive 1
 SIZED_CELLS = ("inv_4", "xor2_4", "xnor2_4")
-CHECK_TOLERANCE = 0.02                          # committed delay against a fresh run
+CHECK_TOLERANCE = 0.02                          # committed figures against a fresh run
+CHECKED_FIGURES = ("delay", "input_capacitance", "energy")
 FO4_TOLERANCE = 0.10                            # fitted FO4 against the FO4 chain
 COMPARED_CELL = "xor2_4"                        # LE prediction and sign-off extraction
+BOUND_STATES = {True: "crossed", False: "never crossed", None: "one stage"}
+INPUT_SOURCES = ("shapes", "compactor", "draw", "mag", "magic", "decks", "effort", "ngspice", "sizer", "sizes",
+                 "stick", "template", "rules", "build", "library", "units")
+PS, FF, FJ = 1e-12, 1e-15, 1e-15
 
 
 class SizerError(RuntimeError):
@@ -252,6 +261,7 @@ def start(template_name, folder, pool):
 
 def sweep(template_name, jobs, command):
     folder = ROOT / "build" / template_name / "sizing"
+    inputs = input_digests(template_name)
     unit, most = unit_widths(template_table.load(template_name))
     paths = effort.load_paths()
 
@@ -300,38 +310,203 @@ def sweep(template_name, jobs, command):
              "aid_drc": {"calibration_inverter": calibration_drc, "unit_inverter": unit_drc},
              "aid_least": size_table.LEAST_WIDTH_NM, "compared_cell": COMPARED_CELL,
              "unit": unit, "most": most, "results": results, "chosen": chosen,
-             "signoff_point": signoff_point, "versions": tool_versions(),
+             "signoff_point": signoff_point, "versions": tool_versions(), "inputs": inputs,
              "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
-    write_record(template_name, study, paths)
-    devices = {cell: cell_devices(template_name, cell) for cell in SIZED_CELLS}
-    report_path(template_name).write_text(sizing_report.write(study, paths, devices))
+    write_record(template_name, study)
+    report_path(template_name).write_text(render_report(template_name))
     return study
 
 
-# RECORD AND CHECK
+# RECORD
 
-def write_record(template_name, study, paths):
+def input_files(template_name):
+    """Every file that shapes a sizing point, relative to the root."""
+    files = [f"cells/{cell}.stick" for cell in (*SIZED_CELLS, "tap")]
+    files += ["cells/aids/inverter.stick", f"tech/templates/{template_name}.toml",
+              "tech/sky130_rules.toml", "cells/paths.toml", "cells/cells.toml"]
+    return files + [f"sarto/{module}.py" for module in INPUT_SOURCES]
+
+
+def input_digests(template_name):
+    """sha256 of each input; a missing file reads as "missing", so it differs from any record."""
+    digests = {}
+    for name in input_files(template_name):
+        try:
+            digests[name] = hashlib.sha256((ROOT / name).read_bytes()).hexdigest()
+        except FileNotFoundError:
+            digests[name] = "missing"
+    return digests
+
+
+def changed_inputs(recorded, current):
+    return sorted(name for name in set(recorded) | set(current) if recorded.get(name) != current.get(name))
+
+
+def toml_key(key):
+    return key if re.fullmatch(r"[A-Za-z0-9_-]+", key) else json.dumps(key)
+
+
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, int):
+        return str(value)
+    if isinstance(value, float):
+        if not math.isfinite(value):
+            raise SizerError(f"{value} cannot be recorded")
+        return repr(value)
+    if isinstance(value, str):
+        return json.dumps(value, ensure_ascii=False)
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{toml_key(key)} = {toml_value(item)}" for key, item in value.items()) + "}"
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    raise SizerError(f"{value!r} cannot be recorded")
+
+
+def flat(value):
+    return not isinstance(value, (dict, list)) or \
+        (isinstance(value, list) and all(not isinstance(item, (dict, list)) for item in value))
+
+
+def toml_table(name, table):
+    """One table's lines: scalars and inline tables first, then arrays of tables.
+
+    A list of flat tables becomes an array of inline tables, one a line; a list of tables that
+    hold tables becomes an array of tables, numbered in a comment."""
+    lines, later = [], []
+    for key, value in table.items():
+        if isinstance(value, dict):
+            if not all(flat(item) for item in value.values()):
+                raise SizerError(f"[{name}] {key}: a record holds no tables below its second level")
+            lines.append(f"{toml_key(key)} = {toml_value(value)}")
+        elif isinstance(value, list) and value and all(isinstance(item, dict) for item in value):
+            if all(all(flat(field) for field in item.values()) for item in value):
+                lines.append(f"{toml_key(key)} = [")
+                lines += [f"    {toml_value(item)}," for item in value]
+                lines.append("]")
+            else:
+                later.append((key, value))
+        else:
+            lines.append(f"{toml_key(key)} = {toml_value(value)}")
+    for key, items in later:
+        for number, item in enumerate(items):
+            lines += ["", f"[[{name}.{toml_key(key)}]]  # {number}"] + toml_table(f"{name}.{key}", item)
+    return lines
+
+
+def toml_text(record, header=()):
+    """The record as TOML: comment lines, top-level scalars, then a table for each table."""
+    lines = [f"# {line}" for line in header]
+    scalars = {key: value for key, value in record.items() if not isinstance(value, dict)}
+    if scalars:
+        lines += [""] + toml_table("", scalars)
+    for key, value in record.items():
+        if isinstance(value, dict):
+            lines += ["", f"[{toml_key(key)}]"] + toml_table(toml_key(key), value)
+    return "\n".join(lines).lstrip("\n") + "\n"
+
+
+def in_ps(seconds):
+    return round(seconds / PS, 3)
+
+
+def record_point(point):
+    return {"gate_width": point["gate_width"], "widths": dict(point["widths"]),
+            "asked": {gate: round(width, 1) for gate, width in point["asked"].items()},
+            "rise": in_ps(point["rise"]), "fall": in_ps(point["fall"]), "delay": in_ps(point["delay"]),
+            "energy": round(point["energy"] / FJ, 4),
+            "input_capacitance": round(point["input_capacitance"] / FF, 4), "drc": point["drc"]}
+
+
+def record_table(study):
+    """The study in the record's units: ps, fJ, fF and nm."""
     calibration = study["calibration"]
-    lines = [f"# Generated by {study['command']} on {study['date']}; "
-             "`python -m sarto.sizer check` re-simulates these figures.",
-             "# Delays in ps, energy in fJ, capacitance in fF.", "",
-             "[calibration]",
-             f"tau = {calibration['tau'] * 1e12:.3f}",
-             f"p_inv = {calibration['p_inv']:.4f}",
-             f"fo4_fitted = {calibration['fo4_fitted'] * 1e12:.3f}",
-             f"fo4_chain = {calibration['fo4_chain'] * 1e12:.3f}"]
+    record = {"template": study["template"], "command": study["command"], "date": study["date"],
+              "compared_cell": study["compared_cell"],
+              "versions": dict(study["versions"]),
+              "inputs": dict(study["inputs"]),
+              "calibration": {"tau": in_ps(calibration["tau"]), "p_inv": round(calibration["p_inv"], 4),
+                              "fo4_fitted": in_ps(calibration["fo4_fitted"]),
+                              "fo4_chain": in_ps(calibration["fo4_chain"]),
+                              "fanouts": [{"fanout": row["fanout"], "rise": in_ps(row["rise"]),
+                                           "fall": in_ps(row["fall"]), "mean": in_ps(row["mean"])}
+                                          for row in calibration["fanouts"]]},
+              "aids": {"least_width": study["aid_least"], "unit_width": dict(study["unit"]),
+                       "widest_width": dict(study["most"]), "drc": dict(study["aid_drc"])},
+              "signoff": {key: in_ps(study["signoff_point"][key]) for key in ("rise", "fall", "delay")}}
     for cell in SIZED_CELLS:
-        index, _ = study["chosen"][cell]
-        point = study["results"][cell][index]
-        lines += ["", f"[{cell}]", f"point = {index}",
-                  f"rise = {point['rise'] * 1e12:.3f}", f"fall = {point['fall'] * 1e12:.3f}",
-                  f"delay = {point['delay'] * 1e12:.3f}",
-                  f"energy = {point['energy'] * 1e15:.4f}",
-                  f"input_capacitance = {point['input_capacitance'] * 1e15:.4f}"]
-    record_path(template_name).write_text("\n".join(lines) + "\n")
+        index, crossed = study["chosen"][cell]
+        record[cell] = {"point": index, "bound": BOUND_STATES[crossed],
+                        "points": [record_point(point) for point in study["results"][cell]]}
+    return record
+
+
+def write_record(template_name, study):
+    header = [f"Generated by {study['command']} on {study['date']}.",
+              f"doc/sizing_{template_name}.rst is rendered from this file, and `python -m sarto.sizer check` "
+              "simulates its committed points again.",
+              "Delays in ps, energy per cycle in fJ, capacitance in fF, widths in nm; [inputs] holds the "
+              "sha256 of every file that shapes a point."]
+    record_path(template_name).write_text(toml_text(record_table(study), header))
+
+
+class RecordReader:
+    """Typed look-ups into a parsed record; every failure names the file and the place."""
+
+    def __init__(self, shown):
+        self.shown = shown
+
+    def fail(self, text):
+        raise SizerError(f"{self.shown}: {text}")
+
+    def section(self, table, key):
+        value = table.get(key)
+        if not isinstance(value, dict):
+            self.fail(f"no [{key}]")
+        return value
+
+    def get(self, table, key, where, kind):
+        if key not in table:
+            self.fail(f"{where} has no {key}")
+        value = table[key]
+        number = not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+        whole = not isinstance(value, bool) and isinstance(value, int)
+        checks = {"positive": (number and value > 0, "a positive number"),
+                  "width": (whole and value > 0, "a width in whole nm"),
+                  "count": (whole and value >= 0, "a count"),
+                  "text": (isinstance(value, str), "a string"),
+                  "table": (isinstance(value, dict), "a table"),
+                  "list": (isinstance(value, list) and bool(value), "a list of tables")}
+        good, wanted = checks[kind]
+        if kind == "list" and good:
+            good = all(isinstance(item, dict) for item in value)
+        if not good:
+            self.fail(f"{where} {key} = {value!r} is not {wanted}")
+        return value
+
+    def widths(self, table, key, where):
+        value = self.get(table, key, where, "table")
+        return {name: self.get(value, name, f"{where} {key}", "width") for name in value}
+
+    def seconds(self, table, key, where):
+        return self.get(table, key, where, "positive") * PS
+
+
+def read_point(reader, entry, where):
+    asked = reader.get(entry, "asked", where, "table")
+    return {"widths": reader.widths(entry, "widths", where),
+            "asked": {gate: reader.get(asked, gate, f"{where} asked", "positive") for gate in asked},
+            "gate_width": reader.get(entry, "gate_width", where, "width"),
+            "rise": reader.seconds(entry, "rise", where), "fall": reader.seconds(entry, "fall", where),
+            "delay": reader.seconds(entry, "delay", where),
+            "energy": reader.get(entry, "energy", where, "positive") * FJ,
+            "input_capacitance": reader.get(entry, "input_capacitance", where, "positive") * FF,
+            "drc": reader.get(entry, "drc", where, "count")}
 
 
 def read_record(template_name):
+    """The study of the last sweep, in seconds, joules, farads and nm, as `sweep` made it."""
     path = record_path(template_name)
     shown = path.relative_to(ROOT).as_posix()
     try:
@@ -340,27 +515,102 @@ def read_record(template_name):
         raise SizerError(f"{shown}: not found; run make sizing") from None
     except tomllib.TOMLDecodeError as error:
         raise SizerError(f"{shown}: not valid TOML ({error})") from None
-    for section, keys in [("calibration", ("tau", "p_inv", "fo4_fitted", "fo4_chain"))] + \
-            [(cell, ("delay", "rise", "fall", "energy", "input_capacitance")) for cell in SIZED_CELLS]:
-        entry = table.get(section)
-        if not isinstance(entry, dict):
-            raise SizerError(f"{shown}: no [{section}]")
-        for key in keys:
-            value = entry.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
-                    or value <= 0:
-                raise SizerError(f"{shown}: [{section}] {key} = {value!r} is not a positive number")
-    return table
+    reader = RecordReader(shown)
 
+    study = {key: reader.get(table, key, "the record", "text")
+             for key in ("template", "command", "date", "compared_cell")}
+    if study["template"] != template_name:
+        reader.fail(f"template = {study['template']!r} is not {template_name!r}")
+    if study["compared_cell"] not in SIZED_CELLS:
+        reader.fail(f"compared_cell = {study['compared_cell']!r} is not a sized cell")
+    versions = reader.section(table, "versions")
+    study["versions"] = {tool: reader.get(versions, tool, "[versions]", "text") for tool in ("ngspice", "magic")}
+    inputs = reader.section(table, "inputs")
+    study["inputs"] = {name: reader.get(inputs, name, "[inputs]", "text") for name in inputs}
+    for name, digest in study["inputs"].items():
+        if not re.fullmatch(r"[0-9a-f]{64}", digest):
+            reader.fail(f"[inputs] {name} = {digest!r} is not a sha256 digest")
+
+    calibration = reader.section(table, "calibration")
+    study["calibration"] = {
+        "tau": reader.seconds(calibration, "tau", "[calibration]"),
+        "p_inv": reader.get(calibration, "p_inv", "[calibration]", "positive"),
+        "fo4_fitted": reader.seconds(calibration, "fo4_fitted", "[calibration]"),
+        "fo4_chain": reader.seconds(calibration, "fo4_chain", "[calibration]"),
+        "fanouts": [{"fanout": reader.get(row, "fanout", f"[calibration] fanout row {number}", "width"),
+                     **{key: reader.seconds(row, key, f"[calibration] fanout row {number}")
+                        for key in ("rise", "fall", "mean")}}
+                    for number, row in enumerate(reader.get(calibration, "fanouts", "[calibration]", "list"))]}
+
+    aids = reader.section(table, "aids")
+    study["aid_least"] = reader.get(aids, "least_width", "[aids]", "width")
+    study["unit"] = reader.widths(aids, "unit_width", "[aids]")
+    study["most"] = reader.widths(aids, "widest_width", "[aids]")
+    drc = reader.get(aids, "drc", "[aids]", "table")
+    study["aid_drc"] = {aid: reader.get(drc, aid, "[aids] drc", "count")
+                        for aid in ("calibration_inverter", "unit_inverter")}
+    signoff = reader.section(table, "signoff")
+    study["signoff_point"] = {key: reader.seconds(signoff, key, "[signoff]") for key in ("rise", "fall", "delay")}
+
+    study["results"], study["chosen"] = {}, {}
+    for cell in SIZED_CELLS:
+        entry = reader.section(table, cell)
+        points = [read_point(reader, point, f"[{cell}] point {number}")
+                  for number, point in enumerate(reader.get(entry, "points", f"[{cell}]", "list"))]
+        index = reader.get(entry, "point", f"[{cell}]", "count")
+        if index >= len(points):
+            reader.fail(f"[{cell}] point = {index} is past its {len(points)} sweep points")
+        bound = reader.get(entry, "bound", f"[{cell}]", "text")
+        crossed = {state: value for value, state in BOUND_STATES.items()}.get(bound, "unknown")
+        if crossed == "unknown":
+            reader.fail(f"[{cell}] bound = {bound!r} is not one of {', '.join(BOUND_STATES.values())}")
+        study["results"][cell] = points
+        study["chosen"][cell] = (index, crossed)
+    return study
+
+
+def render_report(template_name):
+    """doc/sizing_<template>.rst, from the record alone beside the paths and the sticks."""
+    study = read_record(template_name)
+    devices = {cell: cell_devices(template_name, cell) for cell in SIZED_CELLS}
+    return sizing_report.write(study, effort.load_paths(), devices)
+
+
+# CHECK
 
 def moved(committed, fresh, tolerance=CHECK_TOLERANCE):
-    """True when a fresh delay lies further than tolerance (a fraction) from the committed one."""
+    """True when a fresh figure lies further than tolerance (a fraction) from the committed one."""
     return abs(fresh - committed) > tolerance * committed
+
+
+def moved_figures(committed, fresh, tolerance=CHECK_TOLERANCE):
+    """The checked figures of a point that have moved past tolerance."""
+    return [figure for figure in CHECKED_FIGURES if moved(committed[figure], fresh[figure], tolerance)]
+
+
+def committed_point(study, cell):
+    index, _ = study["chosen"][cell]
+    return index, study["results"][cell][index]
+
+
+def check_inputs(template_name, study):
+    """Fail before any simulation when the record was made from other inputs or other widths."""
+    shown = record_path(template_name).relative_to(ROOT).as_posix()
+    changed = changed_inputs(study["inputs"], input_digests(template_name))
+    if changed:
+        raise SizerError(f"{shown} was made from other inputs ({', '.join(changed)} changed); run make sizing")
+    for cell in SIZED_CELLS:
+        index, point = committed_point(study, cell)
+        widths = {device: width for device, (width, _) in size_table.load_nm(template_name, cell).items()}
+        if widths != point["widths"]:
+            raise SizerError(f"{size_table.name(template_name, cell)} does not hold the widths of point {index} "
+                             f"in {shown}; run make sizing")
 
 
 def check(template_name, jobs):
     """Re-simulate each committed point and the FO4 chain; returns (report lines, failures)."""
-    record = read_record(template_name)
+    study = read_record(template_name)
+    check_inputs(template_name, study)
     folder = ROOT / "build" / template_name / "sizing-check"
     paths = effort.load_paths()
     lines, failures = [], []
@@ -374,7 +624,7 @@ def check(template_name, jobs):
             sizes_nm = size_table.load_nm(template_name, cell)
             futures[cell] = pool.submit(run_point, (template_name, cell, sizes_nm, folder / cell, tap_mag,
                                                     unit_netlist, paths[cell].drive, paths[cell].input))
-        fitted = record["calibration"]["fo4_fitted"] * 1e-12
+        fitted = study["calibration"]["fo4_fitted"]
         direct = chain.result()
         state = "agrees" if effort.agrees(fitted, direct, FO4_TOLERANCE) else "DISAGREES"
         lines.append(f"FO4: fitted {fitted * 1e12:.1f} ps, chain {direct * 1e12:.1f} ps, {state} "
@@ -383,31 +633,33 @@ def check(template_name, jobs):
             failures.append("fo4")
         for cell in SIZED_CELLS:
             fresh = futures[cell].result()
-            committed = record[cell]["delay"] * 1e-12
-            state = "moved" if moved(committed, fresh["delay"]) else "holds"
-            lines.append(f"{cell}: committed {committed * 1e12:.1f} ps, fresh {fresh['delay'] * 1e12:.1f} ps "
-                         f"(rise {fresh['rise'] * 1e12:.1f}, fall {fresh['fall'] * 1e12:.1f}), {state} "
-                         f"within {CHECK_TOLERANCE:.0%}")
-            if state != "holds":
+            _, committed = committed_point(study, cell)
+            figures = moved_figures(committed, fresh)
+            state = f"MOVED ({', '.join(figures)})" if figures else "holds"
+            lines.append(f"{cell}: delay {committed['delay'] * 1e12:.1f} committed, {fresh['delay'] * 1e12:.1f} ps "
+                         f"fresh (rise {fresh['rise'] * 1e12:.1f}, fall {fresh['fall'] * 1e12:.1f}); "
+                         f"C_in {committed['input_capacitance'] * 1e15:.2f} committed, "
+                         f"{fresh['input_capacitance'] * 1e15:.2f} fF fresh; "
+                         f"energy {committed['energy'] * 1e15:.1f} committed, {fresh['energy'] * 1e15:.1f} fJ fresh; "
+                         f"{state} within {CHECK_TOLERANCE:.0%}")
+            if figures:
                 failures.append(cell)
     return lines, failures
 
 
 def compare(template_names, command):
-    """The committed points of several templates side by side, from their records and sizes."""
+    """The committed points of several templates side by side, from their records."""
     paths = effort.load_paths()
     paths = {cell: paths[cell] for cell in SIZED_CELLS}
-    records = {name: read_record(name) for name in template_names}
-    widths = {name: {cell: {device: width for device, (width, _) in size_table.load_nm(name, cell).items()}
-                     for cell in SIZED_CELLS} for name in template_names}
+    studies = {name: read_record(name) for name in template_names}
     devices = {name: {cell: cell_devices(name, cell) for cell in SIZED_CELLS} for name in template_names}
-    return sizing_report.side_by_side(template_names, records, widths, devices, paths, command)
+    return sizing_report.side_by_side(template_names, studies, devices, paths, command)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sarto.sizer",
                                      description="Size the central cells of a template by logical effort.")
-    parser.add_argument("action", choices=("sweep", "check", "compare"))
+    parser.add_argument("action", choices=("sweep", "report", "check", "compare"))
     parser.add_argument("--template", nargs="+", required=True,
                         help="one template, or for compare every template to set side by side")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
@@ -434,6 +686,10 @@ def main(argv=None):
                   f"{report_path(args.template).relative_to(ROOT)}")
             print(f"tau = {study['calibration']['tau'] * 1e12:.2f} ps, "
                   f"p_inv = {study['calibration']['p_inv']:.2f}")
+            return 0
+        if args.action == "report":
+            report_path(args.template).write_text(render_report(args.template))
+            print(f"sarto.sizer: wrote {report_path(args.template).relative_to(ROOT)}")
             return 0
         lines, failures = check(args.template, args.jobs)
         print("\n".join(lines))

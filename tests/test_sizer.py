@@ -1,3 +1,4 @@
+import itertools
 import shutil
 import tomllib
 
@@ -7,7 +8,22 @@ from sarto import ROOT, decks, effort, ngspice, sizer, sizes, sizing_report
 from sarto.ngspice import SimulationError
 from sarto.sizer import SizerError
 
-RECORD = tomllib.loads((ROOT / "sizes" / "s" / "sizing.toml").read_text())
+
+def committed(template, cell):
+    """The committed point of cell in template's record, in seconds, joules and farads."""
+    study = sizer.read_record(template)
+    index, _ = study["chosen"][cell]
+    return study["results"][cell][index]
+
+
+def raw_record(template="s"):
+    return tomllib.loads((ROOT / "sizes" / template / "sizing.toml").read_text())
+
+
+def write_raw(tmp_path, record, template="s"):
+    folder = tmp_path / "sizes" / template
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sizing.toml").write_text(sizer.toml_text(record))
 
 
 def point(delay, gate_width=1000):
@@ -52,14 +68,91 @@ def test_delay_just_past_the_tolerance_has_moved_either_way():
     assert sizer.moved(100.0, 97.99)
 
 
-def test_record_without_a_cell_fails(tmp_path, monkeypatch):
-    text = (ROOT / "sizes" / "s" / "sizing.toml").read_text()
-    start = text.index("[xnor2_4]")
-    folder = tmp_path / "sizes" / "s"
-    folder.mkdir(parents=True)
-    (folder / "sizing.toml").write_text(text[:start])
+def test_figures_just_inside_the_tolerance_hold_either_way():
+    base = {"delay": 100.0, "input_capacitance": 10.0, "energy": 200.0}
+    for figure in sizer.CHECKED_FIGURES:
+        for factor in (1.0199, 0.9801):
+            assert sizer.moved_figures(base, dict(base, **{figure: base[figure] * factor})) == [], (figure, factor)
+
+
+@pytest.mark.parametrize("figure", ["input_capacitance", "energy"])
+@pytest.mark.parametrize("factor", [1.0201, 0.9799])
+def test_capacitance_or_energy_just_past_the_tolerance_has_moved(figure, factor):
+    base = {"delay": 100.0, "input_capacitance": 10.0, "energy": 200.0}
+    assert sizer.moved_figures(base, dict(base, **{figure: base[figure] * factor})) == [figure]
+
+
+def copy_inputs(tmp_path, template="s"):
+    """The inputs of a sweep under tmp_path, with a record of their digests."""
+    for name in sizer.input_files(template):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, tmp_path / name)
+    record = raw_record(template)
+    record["inputs"] = sizer.input_digests(template)
+    return record
+
+
+def test_check_of_a_record_from_other_inputs_names_them(tmp_path, monkeypatch):
     monkeypatch.setattr(sizer, "ROOT", tmp_path)
-    with pytest.raises(SizerError, match=r"no \[xnor2_4\]"):
+    write_raw(tmp_path, copy_inputs(tmp_path))
+    with (tmp_path / "tech" / "templates" / "s.toml").open("a") as stream:
+        stream.write("\n# one line more\n")
+    (tmp_path / "sarto" / "decks.py").unlink()
+    with pytest.raises(SizerError, match=r"sizes/s/sizing.toml was made from other inputs "
+                                         r"\(sarto/decks.py, tech/templates/s.toml changed\); run make sizing"):
+        sizer.check("s", 1)
+
+
+def test_check_of_a_sizes_file_off_the_committed_point_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sizer, "ROOT", tmp_path)
+    monkeypatch.setattr(sizes, "ROOT", tmp_path)
+    write_raw(tmp_path, copy_inputs(tmp_path))
+    for cell in sizer.SIZED_CELLS:
+        shutil.copy(ROOT / "sizes" / "s" / f"{cell}.toml", tmp_path / "sizes" / "s")
+    sizer.check_inputs("s", sizer.read_record("s"))
+
+    # the first finger 5 nm wider than the record's
+    file = tmp_path / "sizes" / "s" / "xor2_4.toml"
+    lines = file.read_text().splitlines()
+    first = next(number for number, line in enumerate(lines) if line.startswith("w = "))
+    lines[first] = f"w = {float(lines[first][4:]) + 0.005:g}"
+    file.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SizerError, match=r"sizes/s/xor2_4.toml does not hold the widths of point \d+ "
+                                         r"in sizes/s/sizing.toml; run make sizing"):
+        sizer.check_inputs("s", sizer.read_record("s"))
+
+
+def test_record_holds_a_digest_of_every_input():
+    sources = ["shapes", "compactor", "draw", "mag", "magic", "decks", "effort", "ngspice", "sizer", "sizes",
+               "stick", "template", "rules", "build", "library", "units"]
+    for template in ("s", "t"):
+        inputs = ["cells/inv_4.stick", "cells/xor2_4.stick", "cells/xnor2_4.stick", "cells/tap.stick",
+                  "cells/aids/inverter.stick", f"tech/templates/{template}.toml", "tech/sky130_rules.toml",
+                  "cells/paths.toml", "cells/cells.toml"] + [f"sarto/{source}.py" for source in sources]
+        assert sorted(sizer.input_files(template)) == sorted(inputs)
+        assert sorted(raw_record(template)["inputs"]) == sorted(inputs)
+
+
+# RECORD
+
+@pytest.mark.parametrize("template", ["s", "t"])
+def test_committed_record_is_the_writers_text_of_its_own_table(template):
+    text = sizer.record_path(template).read_text()
+    header = [line[2:] for line in itertools.takewhile(lambda line: line.startswith("# "), text.splitlines())]
+    assert sizer.toml_text(tomllib.loads(text), header) == text
+
+
+@pytest.mark.parametrize("template", ["s", "t"])
+def test_committed_report_is_the_one_its_record_gives(template):
+    assert sizer.report_path(template).read_text() == sizer.render_report(template)
+
+
+def test_record_without_a_cell_fails(tmp_path, monkeypatch):
+    record = raw_record()
+    del record["xnor2_4"]
+    write_raw(tmp_path, record)
+    monkeypatch.setattr(sizer, "ROOT", tmp_path)
+    with pytest.raises(SizerError, match=r"sizes/s/sizing.toml: no \[xnor2_4\]"):
         sizer.read_record("s")
 
 
@@ -68,24 +161,59 @@ def test_garbled_record_fails(tmp_path, monkeypatch):
     folder.mkdir(parents=True)
     (folder / "sizing.toml").write_text("[calibration]\ntau = = 27\n")
     monkeypatch.setattr(sizer, "ROOT", tmp_path)
-    with pytest.raises(SizerError, match="not valid TOML"):
+    with pytest.raises(SizerError, match="sizes/s/sizing.toml: not valid TOML"):
         sizer.read_record("s")
 
 
 def test_missing_record_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(sizer, "ROOT", tmp_path)
-    with pytest.raises(SizerError, match="not found; run make sizing"):
+    with pytest.raises(SizerError, match="sizes/s/sizing.toml: not found; run make sizing"):
         sizer.read_record("s")
 
 
 def test_record_with_a_negative_delay_fails(tmp_path, monkeypatch):
-    text = (ROOT / "sizes" / "s" / "sizing.toml").read_text()
-    folder = tmp_path / "sizes" / "s"
-    folder.mkdir(parents=True)
-    delay = RECORD["xor2_4"]["delay"]
-    (folder / "sizing.toml").write_text(text.replace(f"delay = {delay:.3f}", f"delay = -{delay:.3f}"))
+    record = raw_record()
+    index = record["xor2_4"]["point"]
+    record["xor2_4"]["points"][index]["delay"] *= -1
+    write_raw(tmp_path, record)
     monkeypatch.setattr(sizer, "ROOT", tmp_path)
-    with pytest.raises(SizerError, match=r"\[xor2_4\] delay"):
+    with pytest.raises(SizerError, match=rf"sizes/s/sizing.toml: \[xor2_4\] point {index} delay = -"):
+        sizer.read_record("s")
+
+
+@pytest.mark.parametrize("place, key, message", [
+    (("calibration",), "fo4_chain", r"\[calibration\] has no fo4_chain"),
+    (("aids",), "drc", r"\[aids\] has no drc"),
+    (("signoff",), "delay", r"\[signoff\] has no delay"),
+    (("xor2_4", "points", 0), "energy", r"\[xor2_4\] point 0 has no energy"),
+    (("inv_4", "points", 1), "widths", r"\[inv_4\] point 1 has no widths"),
+    (("xnor2_4",), "bound", r"\[xnor2_4\] has no bound"),
+    ((), "inputs", r"no \[inputs\]"),
+])
+def test_incomplete_record_fails_with_the_place(tmp_path, monkeypatch, place, key, message):
+    record = raw_record()
+    table = record
+    for step in place:
+        table = table[step]
+    del table[key]
+    write_raw(tmp_path, record)
+    monkeypatch.setattr(sizer, "ROOT", tmp_path)
+    with pytest.raises(SizerError, match="sizes/s/sizing.toml: " + message):
+        sizer.read_record("s")
+
+
+def test_record_with_an_unknown_bound_or_a_point_past_the_sweep_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sizer, "ROOT", tmp_path)
+    record = raw_record()
+    record["xor2_4"]["bound"] = "crossed twice"
+    write_raw(tmp_path, record)
+    with pytest.raises(SizerError, match=r"\[xor2_4\] bound = 'crossed twice' is not one of crossed, "
+                                         r"never crossed, one stage"):
+        sizer.read_record("s")
+    record = raw_record()
+    record["inv_4"]["point"] = len(record["inv_4"]["points"])
+    write_raw(tmp_path, record)
+    with pytest.raises(SizerError, match=r"\[inv_4\] point = \d+ is past its \d+ sweep points"):
         sizer.read_record("s")
 
 
@@ -144,10 +272,10 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 
 def test_inv_4_energy_per_cycle_is_near_its_load_charged_to_the_rail():
     # load: 16 unit inverters, which is four times inv_4's own input (four units), in fF
-    load = 4 * RECORD["inv_4"]["input_capacitance"]
+    load = 4 * committed("s", "inv_4")["input_capacitance"] * 1e15
     # one cycle charges the load from the rail once: C V^2, in fJ
     hand = load * decks.VDD ** 2
-    energy = RECORD["inv_4"]["energy"]
+    energy = committed("s", "inv_4")["energy"] * 1e15
     # the cell's own drain capacitance and crowbar current add to it, and never halve it
     assert hand < energy < 1.5 * hand
 
@@ -159,7 +287,7 @@ def test_inv_4_input_capacitance_is_near_its_gate_area_times_oxide_capacitance()
     oxide = 3.9 * 8.854e-3 / 4.1e-3
     hand = area * oxide
     # overlap and Miller charge add to the channel, never double it
-    assert hand < RECORD["inv_4"]["input_capacitance"] < 1.5 * hand
+    assert hand < committed("s", "inv_4")["input_capacitance"] * 1e15 < 1.5 * hand
 
 
 # REPORT
@@ -181,6 +309,7 @@ def study_of(paths, devices, n_width):
     fanouts = [{"fanout": h, "rise": 3e-11 * h, "fall": 2e-11 * h, "mean": 2.5e-11 * h} for h in range(1, 9)]
     return {"template": "s", "command": "make sizing", "date": "today",
             "versions": {"ngspice": "ngspice-45", "magic": "8.3"},
+            "inputs": {name: "0" * 64 for name in sizer.input_files("s")},
             "calibration": {"tau": 2.5e-11, "p_inv": 0.8, "fo4_fitted": 1.2e-10, "fo4_chain": 1.25e-10,
                             "fanouts": fanouts},
             "aid_drc": {"calibration_inverter": 0, "unit_inverter": 0}, "aid_least": 420,
@@ -261,3 +390,27 @@ def test_report_gives_the_simulation_against_the_prediction_with_its_sign():
     assert predicted > point["delay"]
     assert f"({(point['delay'] / predicted - 1) * 100:+.1f} % from the prediction)" in text
     assert f"({(point['delay'] / predicted - 1) * 100:+.1f} % from the prediction)".startswith("(-")
+
+
+def test_report_gives_the_chain_against_the_fit_with_its_sign():
+    paths = effort.load_paths()
+    devices = {cell: sizer.cell_devices("s", cell) for cell in sizer.SIZED_CELLS}
+    study = study_of(paths, devices, 650)
+    text = sizing_report.write(study, paths, devices)
+    # the chain's 125 ps is over the fitted 120 ps
+    assert "A chain of five inverters at fanout 4 gives 125.0 ps at its third stage (+4.2 % from the fit)." in text
+
+
+def test_report_of_a_written_record_is_the_one_its_study_gives(tmp_path, monkeypatch):
+    paths = effort.load_paths()
+    devices = {cell: sizer.cell_devices("s", cell) for cell in sizer.SIZED_CELLS}
+    study = study_of(paths, devices, 650)
+    study["chosen"]["xnor2_4"] = (0, True)
+    (tmp_path / "sizes" / "s").mkdir(parents=True)
+    monkeypatch.setattr(sizer, "ROOT", tmp_path)
+    sizer.write_record("s", study)
+    read = sizer.read_record("s")
+    assert read["chosen"] == {"inv_4": (0, None), "xor2_4": (0, False), "xnor2_4": (0, True)}
+    assert read["results"]["xor2_4"][0]["widths"] == study["results"]["xor2_4"][0]["widths"]
+    assert read["calibration"]["fanouts"][7]["fanout"] == 8
+    assert sizer.render_report("s") == sizing_report.write(study, paths, devices)
