@@ -200,7 +200,7 @@ From ``make sizing`` on template S (``doc/sizing_s.rst``):
 Findings on T
 -------------
 
-From ``make sizing`` on template T (``doc/sizing_t.rst``, run of 2026-12-20 05:03 UTC), set
+From ``make sizing`` on template T (``doc/sizing_t.rst``, run of 2026-12-20 05:42 UTC), set
 beside S in ``doc/sizing_s_t.rst``:
 
 - The calibration inverter on T gives tau = 35.8 ps against 27.6 ps on S, and an FO4 delay of

@@ -17,7 +17,8 @@ xor2_4, xnor2_4, tie and tap so far.
 | `make` | sets up the venvs on a fresh machine, then builds the libraries into `build/` |
 | `make check` | the same set-up, then the tests, `make sizing-check`, the build and `signoff run` on each configuration |
 | `make views` | copies the built LEF, CDL, Verilog and T's site LEF over the committed ones in `lib/`, and writes `doc/pin_access_s_t.rst` |
-| `make sizing` | the sizer's calibration and sweep on S and on T: rewrites `sizes/`, each record, `doc/sizing_<template>.rst` and the side-by-side `doc/sizing_s_t.rst`, then the views (S 91 s of wall time and 5.3 CPU minutes, T 139 s and 11.2 CPU minutes, with `JOBS=7`, run of 2026-12-20 05:01 UTC) |
+| `make sizing` | the sizer's calibration and sweep on S and on T: rewrites `sizes/`, each record, `doc/sizing_<template>.rst` and the side-by-side `doc/sizing_s_t.rst`, then the views (S 71 s of wall time and 4.3 CPU minutes, T 127 s and 11.0 CPU minutes, with `JOBS=7`, run of 2026-12-20 05:40 UTC) |
+| `make sizing-report` | renders the three sizing reports again from the committed records, without a sweep |
 | `make sizing-check` | simulates each committed sizing point again; part of `make check` |
 
 CI runs `.ci/run`, which calls `make check`, prints `signoff/pending` and the time of each stage.
