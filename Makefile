@@ -12,6 +12,8 @@ export OMP_NUM_THREADS := 1
 
 SETUP := .venv/.sarto-setup
 TIMED = /usr/bin/time -f "time of $@: %e s wall, %U s user, %S s system"
+# The same inside a loop over templates, naming the template
+TIMED_EACH = /usr/bin/time -f "time of $@ $$template: %e s wall, %U s user, %S s system"
 
 .PHONY: all setup lib views access-report test test-sizer sizing sizing-report sizing-check check signoff clean $(TEMPLATES:%=lib-%)
 
@@ -60,7 +62,7 @@ test-sizer: $(SETUP)
 # doc/sizing_s_t.rst, then the committed views.
 sizing: $(SETUP)
 	for template in $(TEMPLATES); do \
-	  $(TIMED) $(PYTHON) -m sarto.sizer sweep --template $$template --jobs $(JOBS) || exit 1; \
+	  $(TIMED_EACH) $(PYTHON) -m sarto.sizer sweep --template $$template --jobs $(JOBS) || exit 1; \
 	done
 	$(PYTHON) -m sarto.sizer compare --template $(TEMPLATES)
 	$(MAKE) views
@@ -77,7 +79,7 @@ sizing-report: $(SETUP)
 sizing-check: $(SETUP)
 	status=0; \
 	for template in $(TEMPLATES); do \
-	  $(TIMED) $(PYTHON) -m sarto.sizer check --template $$template --jobs $(JOBS) || status=1; \
+	  $(TIMED_EACH) $(PYTHON) -m sarto.sizer check --template $$template --jobs $(JOBS) || status=1; \
 	done; \
 	exit $$status
 
@@ -85,7 +87,7 @@ sizing-check: $(SETUP)
 signoff: lib
 	status=0; \
 	for template in $(TEMPLATES); do \
-	  $(TIMED) signoff run signoff/sarto_$$template.toml || status=1; \
+	  $(TIMED_EACH) signoff run signoff/sarto_$$template.toml || status=1; \
 	done; \
 	exit $$status
 
