@@ -5,7 +5,7 @@ JOBS ?= 4
 TEMPLATES := s t
 CELLS_s := tap inv_4 tie xor2_4 xnor2_4
 CELLS_t := tap inv_4 tie xor2_4 xnor2_4
-LIBRARY_VIEWS := cdl lef tlef verilog
+LIBRARY_VIEWS := cdl lef tlef verilog lib
 
 export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1
@@ -14,8 +14,16 @@ SETUP := .venv/.sarto-setup
 TIMED = /usr/bin/time -f "time of $@: %e s wall, %U s user, %S s system"
 # The same inside a loop over templates, naming the template
 TIMED_EACH = /usr/bin/time -f "time of $@ $$template: %e s wall, %U s user, %S s system"
+# The same for a part named in the call
+TIMED_AS = /usr/bin/time -f "time of $(1): %e s wall, %U s user, %S s system"
 
-.PHONY: all setup lib views access-report test test-sizer sizing sizing-report sizing-check check signoff clean $(TEMPLATES:%=lib-%)
+# Liberty at every corner of the template's sign-off configuration, from the netlists that
+# signoff extract writes, and the Verilog again with specify delays from the tt Liberty
+CHARACTERISE = $(PYTHON) -m sarto.characterise --config signoff/sarto_$*.toml --cells-file cells/cells.toml \
+	--prefix sarto_$*__ --library sarto_$* --lef 'build/$*/lef/{cell}.lef' --out build/$*/lib \
+	--run build/$*/characterise --verilog 'build/$*/verilog/{cell}.v' --template $* --jobs $(JOBS)
+
+.PHONY: all setup lib layout views access-report test test-sizer sizing sizing-report sizing-check check signoff clean $(TEMPLATES:%=lib-%) $(TEMPLATES:%=layout-%)
 
 all: lib
 
@@ -28,8 +36,14 @@ $(SETUP): tools/setup.sh pyproject.toml
 
 lib: $(TEMPLATES:%=lib-%)
 
-$(TEMPLATES:%=lib-%): lib-%: $(SETUP)
+# Layout, CDL, LEF and Verilog without timing, for fault builds that only need the layout
+layout: $(TEMPLATES:%=layout-%)
+
+$(TEMPLATES:%=layout-%): layout-%: $(SETUP)
 	$(TIMED) $(PYTHON) -m sarto.build --template $* --jobs $(JOBS) $(CELLS_$*)
+
+$(TEMPLATES:%=lib-%): lib-%: layout-%
+	$(call TIMED_AS,characterise-$*) $(CHARACTERISE) $(CELLS_$*)
 
 # Copy the built views over the committed ones; sign-off holds them equal.
 # Only a template on a site of its own has a tlef.

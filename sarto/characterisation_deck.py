@@ -1,0 +1,229 @@
+"""ngspice decks of the characteriser: the tables of one input pin at one corner, and a cell's leakage.
+
+A pin deck loads the models once and steps input slew and output load with alterparam inside
+.control. Each transient walks the pin through every side state (arcs.walk), one event per
+window. The window is the input ramp plus a settling time that follows the delay measured at
+the previous point; a window whose outputs have not settled to within 1 % of the rail is
+doubled and run again, at most MAX_TRIES times."""
+
+import re
+from dataclasses import dataclass
+
+from .arcs import walk
+from .decks import evaluate
+
+SLEW_DERATE = 0.6              # 20-80 % slew over a rail-to-rail ramp
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+THRESHOLD = 0.5
+SETTLED = 0.01                 # share of the swing left at the end of a window
+FIRST_SETTLE = 200e-12
+LEAST_SETTLE = 20e-12
+SETTLE_MARGIN = 1.3
+SETTLE_SLEWS = 3               # 20-80 % slews after the 50 % crossing that settle an output
+MAX_TRIES = 8
+SUPPLY_PORTS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)((?:\s+\S+)*)\s*$", re.I)
+
+
+class DeckError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def subckt_ports(text, cell):
+    """Port order of subcircuit cell in a netlist, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    for line in joined.splitlines():
+        match = SUBCKT.match(line.strip())
+        if match and match.group(1) == cell:
+            return match.group(2).split()
+    raise DeckError(f"no subcircuit {cell} in the netlist")
+
+
+def input_node(pin):
+    return f"i_{pin.lower()}"
+
+
+def output_node(pin):
+    return f"o_{pin.lower()}"
+
+
+def instance(cell, ports, inputs, outputs):
+    nodes = []
+    for port in ports:
+        if port in SUPPLY_PORTS:
+            nodes.append(SUPPLY_PORTS[port])
+        elif port in inputs:
+            nodes.append(input_node(port))
+        elif port in outputs:
+            nodes.append(output_node(port))
+        else:
+            raise DeckError(f"{cell}: port {port} is neither a supply, an input nor an output")
+    missing = [pin for pin in list(inputs) + list(outputs) if pin not in ports]
+    if missing:
+        raise DeckError(f"{cell}: the netlist has no port {', '.join(missing)}")
+    return f"xdut {' '.join(nodes)} {cell}"
+
+
+def header(title, corner, models, netlist):
+    return [f"* {title}", f'.lib "{models}" {corner.process}', f".temp {corner.temp:g}",
+            f".include {netlist}", f"vdd vdd 0 {corner.vdd:g}"]
+
+
+def source(pin, events, vdd):
+    """PWL of one input over the walk; event k starts its ramp at k windows."""
+    level = events[0].before[pin]
+    points = [f"0 {level * vdd:g}"]
+    for index, event in enumerate(events, start=1):
+        if event.pin != pin:
+            continue
+        new = event.after[pin]
+        points.append(f"{{{index}*win}} {level * vdd:g} {{{index}*win+ramp}} {new * vdd:g}")
+        level = new
+    return f"v{pin.lower()} {input_node(pin)} 0 pwl({' '.join(points)})"
+
+
+def point_name(slew_index, load_index):
+    return f"s{slew_index}l{load_index}"
+
+
+def measure_names(point, index, output):
+    """Names that a pin deck prints for one event and output, in the order delay, slew."""
+    return f"{point}_d{index}_{output.lower()}", f"{point}_t{index}_{output.lower()}"
+
+
+def event_names(point, index):
+    """Names printed for one event of the measured pin: supply charge and input charge."""
+    return f"{point}_q{index}", f"{point}_c{index}"
+
+
+def switched(events, outputs):
+    """For each event, the outputs that change with it and their new level."""
+    found = []
+    for event in events:
+        changes = {}
+        for output, expression in outputs.items():
+            before, after = evaluate(expression, event.before), evaluate(expression, event.after)
+            if before != after:
+                changes[output] = after
+        found.append(changes)
+    return found
+
+
+def pin_deck(cell, ports, inputs, outputs, pin, corner, models, netlist, slews_ns, loads_pf, step_ps):
+    """The deck of one pin at one corner; returns its text and the names that it prints.
+
+    Every printed name is that of a measurement with the prefix r_."""
+    if pin not in inputs:
+        raise DeckError(f"{cell}: {pin} is not an input")
+    events = walk(list(inputs), pin)
+    changes = switched(events, outputs)
+    vdd = corner.vdd
+    count = len(events)
+    lines = header(f"characterisation of {cell}, pin {pin}, {corner.name}", corner, models, netlist)
+    lines.append(f".param ramp={slews_ns[0] / SLEW_DERATE:g}n win=1n load={loads_pf[0]:g}p")
+    lines += [source(name, events, vdd) for name in inputs]
+    lines.append(instance(cell, ports, inputs, outputs))
+    lines += [f"c{output.lower()} {output_node(output)} 0 {{load}}" for output in outputs]
+    lines += [".control", f"let settle = {FIRST_SETTLE:g}", f"let row_need = {FIRST_SETTLE:g}"]
+
+    printed = []
+    for load_index, load in enumerate(loads_pf):
+        for slew_index, slew in enumerate(slews_ns):
+            point = point_name(slew_index, load_index)
+            ramp = slew * 1e-9 / SLEW_DERATE
+            lines += [f"* point {point}: slew {slew:g} ns, load {load:g} pF",
+                      f"alterparam ramp = {ramp:.6e}", f"alterparam load = {load:g}p",
+                      f"let ramp = {ramp:.6e}"]
+            if slew_index == 0 and load_index > 0:
+                ratio = load / loads_pf[load_index - 1]
+                lines.append(f"let settle = {SETTLE_MARGIN * ratio:.4f} * row_need")
+            lines += settled_run(events, changes, count, vdd, step_ps)
+            lines += [f"let {point}_unsettled = unsettled", f"let {point}_tries = tries",
+                      f"let {point}_window = win"]
+            names = [f"{point}_unsettled", f"{point}_tries", f"{point}_window"]
+
+            # tables and charges
+            need = [f"let need = {LEAST_SETTLE:g}"]
+            for index, event in enumerate(events, start=1):
+                if event.pin != pin:
+                    continue
+                in_edge = event.edge
+                for output, level in changes[index - 1].items():
+                    delay, slew_name = measure_names(point, index, output)
+                    out_edge = "rise" if level else "fall"
+                    node = output_node(output)
+                    low, high = (SLEW_LOW, SLEW_HIGH) if level else (SLEW_HIGH, SLEW_LOW)
+                    lines.append(f"meas tran {delay} trig v({input_node(pin)}) val={THRESHOLD * vdd:g} "
+                                 f"td=$&t{index} {in_edge}=1 targ v({node}) val={THRESHOLD * vdd:g} "
+                                 f"td=$&t{index} {out_edge}=1")
+                    lines.append(f"meas tran {slew_name} trig v({node}) val={low * vdd:g} td=$&t{index} "
+                                 f"{out_edge}=1 targ v({node}) val={high * vdd:g} td=$&t{index} {out_edge}=1")
+                    need += [f"let late = {delay} + {SETTLE_SLEWS} * {slew_name} - ramp / 2",
+                             "if late > need", "let need = late", "end"]
+                    names += [delay, slew_name]
+                charge, pin_charge = event_names(point, index)
+                lines += [f"meas tran {charge} integ i(vdd) from=$&t{index} to=$&t{index + 1}",
+                          f"meas tran {pin_charge} integ i(v{pin.lower()}) from=$&t{index} to=$&t{index + 1}"]
+                names += [charge, pin_charge]
+            lines += need
+            lines.append(f"let settle = {SETTLE_MARGIN} * need")
+            if slew_index == 0:
+                lines.append("let row_need = need")
+            lines += [f"echo \"r_{name} = $&{name}\"" for name in names]
+            printed += [f"r_{name}" for name in names]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", printed
+
+
+def settled_run(events, changes, count, vdd, step_ps):
+    """Control lines that run the transient until every output settles in its window."""
+    lines = ["let tries = 0", "let unsettled = 1", "while unsettled > 0",
+             f"if tries >= {MAX_TRIES}", "break", "end",
+             "let win = ramp + settle", "alterparam win = $&win", "reset",
+             f"let stop = {count + 1.01} * win",
+             f"tran {step_ps:g}p $&stop 0 {step_ps:g}p"]
+    lines += [f"let t{index} = {index} * win" for index in range(1, count + 2)]
+    lines.append("let unsettled = 0")
+    for index, change in enumerate(changes, start=1):
+        for output, level in change.items():
+            node = output_node(output)
+            # a failed find leaves the value set here, which counts as unsettled
+            lines += [f"let end{index}_{output.lower()} = {-10 * vdd:g}",
+                      f"meas tran end{index}_{output.lower()} find v({node}) at=$&t{index + 1}",
+                      f"if abs(end{index}_{output.lower()} - {level * vdd:g}) > {SETTLED * vdd:g}",
+                      "let unsettled = 1", "end"]
+    lines += ["if unsettled > 0", "let settle = 2 * settle", "end", "let tries = tries + 1", "end"]
+    return lines
+
+
+def leakage_states(inputs):
+    """Every input state, first input most significant."""
+    count = len(inputs)
+    return [{pin: (index >> (count - 1 - bit)) & 1 for bit, pin in enumerate(inputs)}
+            for index in range(2 ** count)]
+
+
+def leakage_deck(cell, ports, inputs, outputs, corner, models, netlist):
+    """Supply power of a cell in every input state, from an operating point each."""
+    vdd = corner.vdd
+    lines = header(f"leakage of {cell}, {corner.name}", corner, models, netlist)
+    lines += [f"v{pin.lower()} {input_node(pin)} 0 dc 0" for pin in inputs]
+    lines.append(instance(cell, ports, inputs, outputs))
+    lines.append(".control")
+    printed = []
+    for index, state in enumerate(leakage_states(list(inputs))):
+        lines += [f"alter v{pin.lower()} dc = {level * vdd:g}" for pin, level in state.items()]
+        lines += ["op", f"let leakage{index} = -i(vdd) * {vdd:g}",
+                  f"echo \"r_leakage{index} = $&leakage{index}\""]
+        printed.append(f"r_leakage{index}")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", printed
