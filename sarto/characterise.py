@@ -25,7 +25,6 @@ LEAST_LOAD_PF = 0.0005
 LOAD_PER_DRIVE_PF = 0.0549     # the largest load of a drive-1 cell; the kit's xor2_4 ends at 0.2197
 LOAD_POINTS = 7
 STEP_PS = 5
-CAPACITANCE_POINT = (3, 3)     # slew and load index at which pin capacitance is taken
 TYPICAL = "tt"
 
 
@@ -182,8 +181,8 @@ def pin_tables(values, model, pin, corner, slews, loads_pf, leakage, deck_name):
                     tables[f"{out_edge}_power"][slew_index][load_index] = sum(energies.values()) / len(energies)
         result.append({"pin": arc.pin, "output": arc.output, "sense": arc.sense, "when": arc.when, **tables})
 
-    # pin capacitance, charge over swing, at one point; the larger over side states
-    point = deck.point_name(*CAPACITANCE_POINT)
+    # pin capacitance, charge over swing, at the middle of the table; the larger over side states
+    point = deck.point_name(len(slews) // 2, len(loads_pf) // 2)
     capacitance = {"rise": 0.0, "fall": 0.0}
     for index, event in enumerate(events, start=1):
         if event.pin != pin:
