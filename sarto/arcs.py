@@ -78,13 +78,25 @@ class Event:
     after: dict
 
 
-def walk(inputs, pin):
+def sensitising(inputs, pin, outputs, side_levels):
+    """True where the pin moves some output under these side levels."""
+    low = {**side_levels, pin: 0}
+    high = {**side_levels, pin: 1}
+    return any(evaluate(expression, low) != evaluate(expression, high) for expression in outputs.values())
+
+
+def walk(inputs, pin, outputs=None):
     """The input events of one pin's transient: under each side state in Gray order the pin rises
-    and falls, and the side pins move one at a time between states. Starts with every input low."""
+    and falls, and the side pins move one at a time between states. Starts with every input low.
+
+    Given the outputs ({name: expression}), side states under which the pin moves no output are
+    left out."""
     sides = [other for other in inputs if other != pin]
     state = {name: 0 for name in inputs}
     events = []
     for side_state in gray(len(sides)):
+        if outputs is not None and not sensitising(inputs, pin, outputs, dict(zip(sides, side_state))):
+            continue
         for side, level in zip(sides, side_state):
             if state[side] != level:
                 after = {**state, side: level}

@@ -2,9 +2,10 @@
 
 A pin deck loads the models once and steps input slew and output load with alterparam inside
 .control. Each transient walks the pin through every side state (arcs.walk), one event per
-window. The window is the input ramp plus a settling time that follows the delay measured at
-the previous point; a window whose outputs have not settled to within 1 % of the rail is
-doubled and run again, at most MAX_TRIES times."""
+window. The window of the measured pin is its ramp plus a settling time that follows the delay
+measured at the previous point. A side pin moves between states on the fastest ramp of the
+table, so its window costs little at a slow point. A settling time whose outputs have not
+settled to within 1 % of the rail is doubled and the point run again, at most MAX_TRIES times."""
 
 import re
 from dataclasses import dataclass
@@ -78,17 +79,40 @@ def header(title, corner, models, netlist):
             f".include {netlist}", f"vdd vdd 0 {corner.vdd:g}"]
 
 
-def source(pin, events, vdd):
-    """PWL of one input over the walk; event k starts its ramp at k windows."""
-    level = events[0].before[pin]
+def starts(events, pin):
+    """Start of each event (1 to count + 1) as whole measured windows win and side windows swin.
+
+    The walk opens with one side window, in which the operating point settles."""
+    found = {1: (0, 1)}
+    measured, side = 0, 1
+    for index, event in enumerate(events, start=1):
+        if event.pin == pin:
+            measured += 1
+        else:
+            side += 1
+        found[index + 1] = (measured, side)
+    return found
+
+
+def time_expression(counts):
+    measured, side = counts
+    return f"{measured}*win+{side}*swin"
+
+
+def source(name, events, pin, vdd):
+    """PWL of one input over the walk; the measured pin ramps in ramp, a side pin in sramp."""
+    times = starts(events, pin)
+    ramp = "ramp" if name == pin else "sramp"
+    level = events[0].before[name]
     points = [f"0 {level * vdd:g}"]
     for index, event in enumerate(events, start=1):
-        if event.pin != pin:
+        if event.pin != name:
             continue
-        new = event.after[pin]
-        points.append(f"{{{index}*win}} {level * vdd:g} {{{index}*win+ramp}} {new * vdd:g}")
+        new = event.after[name]
+        start = time_expression(times[index])
+        points.append(f"{{{start}}} {level * vdd:g} {{{start}+{ramp}}} {new * vdd:g}")
         level = new
-    return f"v{pin.lower()} {input_node(pin)} 0 pwl({' '.join(points)})"
+    return f"v{name.lower()} {input_node(name)} 0 pwl({' '.join(points)})"
 
 
 def point_name(slew_index, load_index):
@@ -124,13 +148,14 @@ def pin_deck(cell, ports, inputs, outputs, pin, corner, models, netlist, slews_n
     Every printed name is that of a measurement with the prefix r_."""
     if pin not in inputs:
         raise DeckError(f"{cell}: {pin} is not an input")
-    events = walk(list(inputs), pin)
+    events = walk(list(inputs), pin, outputs)
     changes = switched(events, outputs)
     vdd = corner.vdd
     count = len(events)
     lines = header(f"characterisation of {cell}, pin {pin}, {corner.name}", corner, models, netlist)
-    lines.append(f".param ramp={slews_ns[0] / SLEW_DERATE:g}n win=1n load={loads_pf[0]:g}p")
-    lines += [source(name, events, vdd) for name in inputs]
+    side_ramp = slews_ns[0] * 1e-9 / SLEW_DERATE
+    lines.append(f".param ramp={side_ramp:.6e} sramp={side_ramp:.6e} win=1n swin=1n load={loads_pf[0]:g}p")
+    lines += [source(name, events, pin, vdd) for name in inputs]
     lines.append(instance(cell, ports, inputs, outputs))
     lines += [f"c{output.lower()} {output_node(output)} 0 {{load}}" for output in outputs]
     lines += [".control", f"let settle = {FIRST_SETTLE:g}", f"let row_need = {FIRST_SETTLE:g}"]
@@ -146,7 +171,7 @@ def pin_deck(cell, ports, inputs, outputs, pin, corner, models, netlist, slews_n
             if slew_index == 0 and load_index > 0:
                 ratio = load / loads_pf[load_index - 1]
                 lines.append(f"let settle = {SETTLE_MARGIN * ratio:.4f} * row_need")
-            lines += settled_run(events, changes, count, vdd, step_ps)
+            lines += settled_run(events, changes, starts(events, pin), vdd, step_ps, side_ramp)
             lines += [f"let {point}_unsettled = unsettled", f"let {point}_tries = tries",
                       f"let {point}_window = win"]
             names = [f"{point}_unsettled", f"{point}_tries", f"{point}_window"]
@@ -184,14 +209,17 @@ def pin_deck(cell, ports, inputs, outputs, pin, corner, models, netlist, slews_n
     return "\n".join(lines) + "\n", printed
 
 
-def settled_run(events, changes, count, vdd, step_ps):
+def settled_run(events, changes, times, vdd, step_ps, side_ramp):
     """Control lines that run the transient until every output settles in its window."""
+    count = len(events)
+    measured, side = times[count + 1]
     lines = ["let tries = 0", "let unsettled = 1", "while unsettled > 0",
              f"if tries >= {MAX_TRIES}", "break", "end",
-             "let win = ramp + settle", "alterparam win = $&win", "reset",
-             f"let stop = {count + 1.01} * win",
+             "let win = ramp + settle", f"let swin = {side_ramp:.6e} + settle",
+             "alterparam win = $&win", "alterparam swin = $&swin", "reset",
+             f"let stop = {measured + 0.01:g} * win + {side} * swin",
              f"tran {step_ps:g}p $&stop 0 {step_ps:g}p"]
-    lines += [f"let t{index} = {index} * win" for index in range(1, count + 2)]
+    lines += [f"let t{index} = {time_expression(times[index])}" for index in range(1, count + 2)]
     lines.append("let unsettled = 0")
     for index, change in enumerate(changes, start=1):
         for output, level in change.items():

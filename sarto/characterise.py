@@ -145,7 +145,7 @@ def leakage_by_state(values, inputs):
 def pin_tables(values, model, pin, corner, slews, loads_pf, leakage, deck_name):
     """The arcs of one pin with their tables, and the pin's rise and fall capacitance in pF."""
     inputs = list(model.inputs)
-    events = arc_table.walk(inputs, pin)
+    events = arc_table.walk(inputs, pin, model.outputs)
     changes = deck.switched(events, model.outputs)
     unsettled(values, pin, slews, loads_pf, deck_name)
     vdd = corner.vdd
@@ -212,13 +212,14 @@ def assemble(cell, model, corner, slews, loads_pf, cell_area, runs, deck_names):
 
 # VIEWS
 
-def write_verilog(liberty_path, cells, models, template, verilog_pattern, source):
-    """Each cell's Verilog again, with specify delays read from the Liberty file."""
+def write_verilog(liberty_path, cells, models, template, verilog_pattern, cells_file):
+    """The Verilog of each cell with timing arcs again, with specify delays read from the Liberty file."""
     top = liberty.read(Path(liberty_path).read_text())
+    source = f"{verilog.source_label(Path(cells_file))}, with specify delays from {Path(liberty_path).name}"
     for name, full in cells.items():
         lines = specify.lines(top, full)
-        text = verilog.render(models[name], template, source, lines or None)
-        Path(verilog_pattern.format(cell=full)).write_text(text)
+        if lines:
+            Path(verilog_pattern.format(cell=full)).write_text(verilog.render(models[name], template, source, lines))
 
 
 def report(path, cpu, wall, cells, corners_run):
@@ -316,7 +317,7 @@ def characterise(arguments):
         if len(typical) != 1:
             raise CharacterisationError("the specify delays need exactly one typical corner")
         write_verilog(written[typical[0].name], cells, models, arguments.template, arguments.verilog,
-                      arguments.source)
+                      arguments.cells_file)
     report(run_folder / "report.md", cpu, time.monotonic() - start, cells, corners_run)
 
 
