@@ -1,0 +1,2 @@
+include = "tests/cases/characterise/loop.toml"
+name = "sarto_case"
