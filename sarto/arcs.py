@@ -1,6 +1,7 @@
 """Timing arcs of a combinational cell, the input walk that exercises them, and the slowest side state."""
 
 import itertools
+import math
 from dataclasses import dataclass
 
 from .decks import evaluate
@@ -121,7 +122,7 @@ def slowest(values, what):
     if not values:
         raise ArcError(f"{what}: no side state was measured")
     for key, value in values.items():
-        if not isinstance(value, (int, float)) or value != value:
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ArcError(f"{what}: side state {key} has no number ({value!r})")
     key = max(values, key=lambda item: values[item])
     return key, values[key]

@@ -49,7 +49,9 @@ def corners(config):
         if "include" in data:
             visit(ROOT / data["include"], seen | {path})
         for entry in data.get("corner", []):
-            found.setdefault(entry["name"], {}).update(entry)
+            if "name" not in entry:
+                raise CharacterisationError(f"{path}: a [[corner]] has no name")
+            found.setdefault(entry["name"], {}).update(entry, source=path)
 
     visit(Path(config), frozenset())
     result = []
@@ -57,7 +59,11 @@ def corners(config):
         missing = [key for key in ("process", "vdd", "temp") if key not in entry]
         if missing:
             raise CharacterisationError(f"{config}: corner {name} has no {', '.join(missing)}")
-        result.append(deck.Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"])))
+        try:
+            result.append(deck.Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"])))
+        except (TypeError, ValueError):
+            raise CharacterisationError(f"{entry['source']}: corner {name}: vdd and temp must be numbers, "
+                                        f"not {entry['vdd']!r} and {entry['temp']!r}") from None
     if not result:
         raise CharacterisationError(f"{config}: no [[corner]]")
     return result
@@ -92,7 +98,10 @@ def reference_indices(path, cell):
 
 def area(lef_path, cell):
     text = Path(lef_path).read_text()
-    match = re.search(rf"MACRO\s+{re.escape(cell)}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
+    macro = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$", text, re.S | re.M)
+    if not macro:
+        raise CharacterisationError(f"{lef_path}: no MACRO {cell} with its END")
+    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", macro.group(1), re.M)
     if not match:
         raise CharacterisationError(f"{lef_path}: no SIZE for {cell}")
     return round(float(match.group(1)) * float(match.group(2)), 6)
@@ -127,19 +136,27 @@ def jobs_of(cell, model, netlist, corner, slews, loads_pf, folder, step_ps, mode
 
 # TABLES
 
+def measured(values, name, deck_name):
+    """One printed measurement of a run; a missing one fails with the deck named."""
+    if name not in values:
+        raise CharacterisationError(f"{deck_name}: no measurement {name}")
+    return values[name]
+
+
 def unsettled(values, pin, slews, loads_pf, deck_name):
     for load_index in range(len(loads_pf)):
         for slew_index in range(len(slews)):
             point = deck.point_name(slew_index, load_index)
-            if values[f"r_{point}_unsettled"] != 0:
+            if measured(values, f"r_{point}_unsettled", deck_name) != 0:
                 raise CharacterisationError(f"{deck_name}: pin {pin} at {point} did not settle in "
                                             f"{deck.MAX_TRIES} windows")
 
 
-def leakage_by_state(values, inputs):
+def leakage_by_state(values, inputs, deck_name):
     """{input state: supply power in W} from a leakage run."""
     states = deck.leakage_states(list(inputs))
-    return {tuple(state[pin] for pin in inputs): values[f"r_leakage{index}"] for index, state in enumerate(states)}
+    return {tuple(state[pin] for pin in inputs): measured(values, f"r_leakage{index}", deck_name)
+            for index, state in enumerate(states)}
 
 
 def pin_tables(values, model, pin, corner, slews, loads_pf, leakage, deck_name):
@@ -159,7 +176,7 @@ def pin_tables(values, model, pin, corner, slews, loads_pf, leakage, deck_name):
         for slew_index in range(len(slews)):
             for load_index, load in enumerate(loads_pf):
                 point = deck.point_name(slew_index, load_index)
-                window = values[f"r_{point}_window"]
+                window = measured(values, f"r_{point}_window", deck_name)
                 for out_edge in ("rise", "fall"):
                     delays, slews_out, energies = {}, {}, {}
                     for index, event in enumerate(events, start=1):
@@ -170,10 +187,10 @@ def pin_tables(values, model, pin, corner, slews, loads_pf, leakage, deck_name):
                             continue
                         delay, transition = deck.measure_names(point, index, arc.output)
                         charge, _ = deck.event_names(point, index)
-                        delays[state] = values[f"r_{delay}"] * 1e9
-                        slews_out[state] = values[f"r_{transition}"] * 1e9
+                        delays[state] = measured(values, f"r_{delay}", deck_name) * 1e9
+                        slews_out[state] = measured(values, f"r_{transition}", deck_name) * 1e9
                         before = tuple(event.before[name] for name in inputs)
-                        supplied = -values[f"r_{charge}"] * vdd - leakage[before] * window
+                        supplied = -measured(values, f"r_{charge}", deck_name) * vdd - leakage[before] * window
                         energies[state] = (supplied - 0.5 * load * 1e-12 * vdd ** 2) * 1e12
                     what = f"{deck_name}: {arc.pin} to {arc.output} ({arc.sense}), {out_edge}, {point}"
                     _, tables[f"cell_{out_edge}"][slew_index][load_index] = arc_table.slowest(delays, what)
@@ -188,12 +205,13 @@ def pin_tables(values, model, pin, corner, slews, loads_pf, leakage, deck_name):
         if event.pin != pin:
             continue
         _, pin_charge = deck.event_names(point, index)
-        capacitance[event.edge] = max(capacitance[event.edge], abs(values[f"r_{pin_charge}"]) / vdd * 1e12)
+        charge = measured(values, f"r_{pin_charge}", deck_name)
+        capacitance[event.edge] = max(capacitance[event.edge], abs(charge) / vdd * 1e12)
     return result, {"rise_capacitance": capacitance["rise"], "fall_capacitance": capacitance["fall"]}
 
 
 def assemble(cell, model, corner, slews, loads_pf, cell_area, runs, deck_names):
-    leakage = leakage_by_state(runs[None], model.inputs)
+    leakage = leakage_by_state(runs[None], model.inputs, deck_names.get(None, f"leakage of {cell}"))
     states = []
     for state, power in leakage.items():
         when = "&".join(pin if level else f"!{pin}" for pin, level in zip(model.inputs, state)) or None
@@ -302,7 +320,7 @@ def characterise(arguments):
             model = models[name]
             slews, loads_pf = indices[name]
             runs = {pin: results[(full, corner.name, pin)] for pin in [None, *model.inputs]}
-            names = {pin: deck_names[(full, corner.name, pin)] for pin in model.inputs}
+            names = {pin: deck_names[(full, corner.name, pin)] for pin in [None, *model.inputs]}
             lef = arguments.lef.format(cell=full)
             cell = assemble(full, model, corner, slews, loads_pf, area(lef, full), runs, names)
             assembled.append(cell)
@@ -345,7 +363,7 @@ def main(argv=None):
     try:
         characterise(arguments)
     except (CharacterisationError, CellTableError, ngspice.SimulationError, deck.DeckError,
-            arc_table.ArcError, liberty.LibertyError) as error:
+            arc_table.ArcError, liberty.LibertyError, OSError) as error:
         print(f"sarto.characterise: {error}", file=sys.stderr)
         return 1
     return 0

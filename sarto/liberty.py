@@ -277,20 +277,28 @@ def read(text):
                 if position < len(items) and items[position][0] == ";":
                     position += 1
 
-    name = expect("word")
-    expect("(")
-    arguments = []
-    while position < len(items) and items[position][0] != ")":
-        if items[position][0] == ",":
-            position += 1
-            continue
-        arguments.append(value())
-    expect(")")
-    expect("{")
-    top = body(Group(name, arguments))
-    if position != len(items):
-        raise LibertyError(f"text after the library group at token {position}")
-    return top
+    def top():
+        nonlocal position
+        name = expect("word")
+        expect("(")
+        arguments = []
+        while position < len(items) and items[position][0] != ")":
+            if items[position][0] == ",":
+                position += 1
+                continue
+            arguments.append(value())
+        expect(")")
+        expect("{")
+        group = body(Group(name, arguments))
+        if position != len(items):
+            raise LibertyError(f"text after the library group at token {position}")
+        return group
+
+    # a token looked at past the end is text that stops inside a group
+    try:
+        return top()
+    except IndexError:
+        raise LibertyError("the text stops inside a group") from None
 
 
 def numbers(argument):

@@ -125,6 +125,16 @@ def test_xor2_walk_of_pin_a_in_order():
         ("A", "rise"), ("A", "fall"), ("B", "rise"), ("A", "rise"), ("A", "fall")]
 
 
+def test_walk_with_outputs_leaves_out_side_states_that_move_nothing():
+    events = walk(["A", "B"], "A", {"X": "A & B"})
+    assert [(event.pin, event.edge) for event in events] == [("B", "rise"), ("A", "rise"), ("A", "fall")]
+    assert events[0].before == {"A": 0, "B": 0}
+
+
+def test_walk_with_outputs_keeps_every_side_state_of_an_xor():
+    assert walk(["A", "B", "C"], "B", {"X": "A ^ B ^ C"}) == walk(["A", "B", "C"], "B")
+
+
 @pytest.mark.parametrize("count", [0, 1, 2, 3])
 def test_gray_order_holds_every_state_once_one_bit_apart(count):
     states = gray(count)
@@ -162,9 +172,6 @@ def test_slowest_of_a_value_that_is_not_a_number_fails_with_the_table_named(bad)
         slowest({(0, 0): 0.21, (1, 1): bad}, TABLE)
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="slowest refuses NaN but takes an infinite value, which then "
-                          "wins as the slowest and reaches the table")
 def test_slowest_of_an_infinite_value_fails_with_the_table_named():
     with pytest.raises(ArcError, match=re.escape(TABLE)):
         slowest({(0, 0): 0.21, (1, 1): float("inf")}, TABLE)

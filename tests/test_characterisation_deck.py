@@ -84,9 +84,11 @@ def test_instance_follows_the_port_order_of_the_netlist():
 
 def test_sources_follow_the_walk_of_pin_a():
     lines = xor2_deck()[0].splitlines()
-    assert ("va i_a 0 pwl(0 0 {1*win} 0 {1*win+ramp} 1.6 {2*win} 1.6 {2*win+ramp} 0 "
-            "{4*win} 0 {4*win+ramp} 1.6 {5*win} 1.6 {5*win+ramp} 0)") in lines
-    assert "vb i_b 0 pwl(0 0 {3*win} 0 {3*win+ramp} 1.6)" in lines
+    # the walk opens with a side window; A's events take measured windows and B's one event a side window
+    assert ("va i_a 0 pwl(0 0 {0*win+1*swin} 0 {0*win+1*swin+ramp} 1.6 {1*win+1*swin} 1.6 "
+            "{1*win+1*swin+ramp} 0 {2*win+2*swin} 0 {2*win+2*swin+ramp} 1.6 {3*win+2*swin} 1.6 "
+            "{3*win+2*swin+ramp} 0)") in lines
+    assert "vb i_b 0 pwl(0 0 {2*win+1*swin} 0 {2*win+1*swin+sramp} 1.6)" in lines
 
 
 def test_points_step_slew_inside_load():
@@ -107,8 +109,9 @@ def test_each_point_sets_its_ramp_from_the_slew_and_its_load():
 def test_unsettled_window_is_doubled_and_given_up_after_eight_runs():
     lines = point_blocks(xor2_deck()[0])["s0l0"]
     assert in_order(lines, ["let tries = 0", "let unsettled = 1", "while unsettled > 0", "if tries >= 8", "break",
-                            "end", "let win = ramp + settle", "alterparam win = $&win", "reset",
-                            "let stop = 6.01 * win", "tran 5p $&stop 0 5p", "let unsettled = 0",
+                            "end", "let win = ramp + settle", "let swin = 1.666667e-11 + settle",
+                            "alterparam win = $&win", "alterparam swin = $&swin", "reset",
+                            "let stop = 4.01 * win + 2 * swin", "tran 5p $&stop 0 5p", "let unsettled = 0",
                             "if unsettled > 0", "let settle = 2 * settle", "end", "let tries = tries + 1", "end",
                             "let s0l0_unsettled = unsettled", "let s0l0_tries = tries",
                             "let s0l0_window = win"])

@@ -100,9 +100,6 @@ def test_configuration_without_corners_fails(tmp_path):
         corners(config)
 
 
-@pytest.mark.xfail(strict=True, raises=KeyError,
-                   reason="corners() reads entry['name'] unguarded, so a [[corner]] without a name "
-                          "fails with KeyError: 'name' and no file named")
 def test_corner_without_a_name_fails_with_the_file_named(tmp_path):
     config = tmp_path / "unnamed.toml"
     config.write_text('[[corner]]\nprocess = "tt"\nvdd = 1.8\ntemp = 25\n')
@@ -110,9 +107,6 @@ def test_corner_without_a_name_fails_with_the_file_named(tmp_path):
         corners(config)
 
 
-@pytest.mark.xfail(strict=True, raises=ValueError,
-                   reason="corners() calls float() on vdd unguarded, so vdd = \"1.8V\" fails with "
-                          "float()'s ValueError and neither the file nor the corner named")
 def test_vdd_that_is_not_a_number_fails_with_the_corner_named(tmp_path):
     config = tmp_path / "volts.toml"
     config.write_text('[[corner]]\nname = "tt_025C_1v80"\nprocess = "tt"\nvdd = "1.8V"\ntemp = 25\n')
@@ -162,7 +156,7 @@ def test_area_is_the_size_of_the_cell_own_macro(cell, expected):
 
 
 def test_cell_missing_from_the_lef_fails():
-    with pytest.raises(CharacterisationError, match=r"cells\.lef: no SIZE for sarto_case__tap"):
+    with pytest.raises(CharacterisationError, match=r"cells\.lef: no MACRO sarto_case__tap with its END"):
         area(CASES / "cells.lef", "sarto_case__tap")
 
 
@@ -171,9 +165,6 @@ def test_missing_lef_fails_with_its_path():
         area(CASES / "absent.lef", "sarto_case__inv_4")
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="area() searches from the MACRO line across END, so a macro "
-                          "without SIZE takes the SIZE of the next macro (2.3 x 2.72)")
 def test_macro_without_a_size_fails_even_when_a_later_macro_has_one():
     with pytest.raises(CharacterisationError, match=r"no_size\.lef: no SIZE for sarto_case__tap"):
         area(CASES / "no_size.lef", "sarto_case__tap")
@@ -224,9 +215,10 @@ def test_greater_slew_is_taken_in_either_order_apart_from_the_delay(first, secon
     assert found["A", "positive_unate"]["rise_transition"][0][1] == pytest.approx(0.18)
 
 
-# B1 of o21a raises X at events 4, 7 and 10 (A1 A2 = 01, 11, 10), and X stays low at event 1
+# B1 of o21a raises X at events 2, 5 and 8 (A1 A2 = 01, 11, 10); the walk leaves out A1 A2 = 00,
+# under which B1 moves nothing
 
-@pytest.mark.parametrize("event", [4, 7, 10])
+@pytest.mark.parametrize("event", [2, 5, 8])
 def test_slowest_of_three_side_states_is_taken_without_a_condition(event):
     values = measurements("o21a_1", "B1")
     values[f"r_s1l1_d{event}_x"] = 0.52e-9
@@ -252,9 +244,6 @@ def test_delay_that_is_not_a_number_fails_with_the_deck_arc_and_point():
         tables("xor2_4", "A", values, LEAKAGE_2)
 
 
-@pytest.mark.xfail(strict=True, raises=KeyError,
-                   reason="pin_tables indexes the measurements directly, so a missing one fails with a bare "
-                          "KeyError that names neither the deck nor the point")
 def test_missing_measurement_fails_with_the_deck_and_its_name():
     values = measurements("xor2_4", "A")
     del values["r_s1l1_d4_x"]
@@ -364,9 +353,6 @@ def test_assembly_of_a_cell_without_inputs_has_one_leakage_without_a_condition()
     assert (cell["arcs"], cell["pins"], cell["max_capacitance"]) == ([], {}, {})
 
 
-@pytest.mark.xfail(strict=True, raises=KeyError,
-                   reason="leakage_by_state indexes the leakage run directly, so a missing state fails with "
-                          "a bare KeyError that names no cell")
 def test_missing_leakage_measurement_fails_with_the_cell_and_its_name():
     runs = {None: {"r_leakage0": 30e-12, "r_leakage1": 31e-12, "r_leakage3": 50e-12},
             "A": measurements("xor2_4", "A"), "B": measurements("xor2_4", "B")}

@@ -202,9 +202,6 @@ def test_unreadable_character_fails():
 
 @pytest.mark.parametrize("cut_after", ["        area", '                    index_1('],
                          ids=["after_a_name", "inside_arguments"])
-@pytest.mark.xfail(strict=True, raises=IndexError,
-                   reason="read() looks at the next token without checking for the end, so text that stops "
-                          "after an attribute name or inside an argument list fails with IndexError")
 def test_text_that_stops_inside_a_group_fails(text, cut_after):
     cut = text.index(cut_after) + len(cut_after)
     with pytest.raises(LibertyError):
