@@ -74,9 +74,11 @@ def instance(cell, ports, inputs, outputs):
     return f"xdut {' '.join(nodes)} {cell}"
 
 
-def header(title, corner, models, netlist):
-    return [f"* {title}", f'.lib "{models}" {corner.process}', f".temp {corner.temp:g}",
-            f".include {netlist}", f"vdd vdd 0 {corner.vdd:g}"]
+def header(title, corner, models, netlist, options=""):
+    lines = [f"* {title}", f'.lib "{models}" {corner.process}', f".temp {corner.temp:g}"]
+    if options:
+        lines.append(f".options {options}")
+    return lines + [f".include {netlist}", f"vdd vdd 0 {corner.vdd:g}"]
 
 
 def starts(events, pin):
@@ -142,7 +144,7 @@ def switched(events, outputs):
     return found
 
 
-def pin_deck(cell, ports, inputs, outputs, pin, corner, models, netlist, slews_ns, loads_pf, step_ps):
+def pin_deck(cell, ports, inputs, outputs, pin, corner, models, netlist, slews_ns, loads_pf, step_ps, options=""):
     """The deck of one pin at one corner; returns its text and the names that it prints.
 
     Every printed name is that of a measurement with the prefix r_."""
@@ -152,7 +154,7 @@ def pin_deck(cell, ports, inputs, outputs, pin, corner, models, netlist, slews_n
     changes = switched(events, outputs)
     vdd = corner.vdd
     count = len(events)
-    lines = header(f"characterisation of {cell}, pin {pin}, {corner.name}", corner, models, netlist)
+    lines = header(f"characterisation of {cell}, pin {pin}, {corner.name}", corner, models, netlist, options)
     side_ramp = slews_ns[0] * 1e-9 / SLEW_DERATE
     lines.append(f".param ramp={side_ramp:.6e} sramp={side_ramp:.6e} win=1n swin=1n load={loads_pf[0]:g}p")
     lines += [source(name, events, pin, vdd) for name in inputs]
@@ -240,10 +242,10 @@ def leakage_states(inputs):
             for index in range(2 ** count)]
 
 
-def leakage_deck(cell, ports, inputs, outputs, corner, models, netlist):
+def leakage_deck(cell, ports, inputs, outputs, corner, models, netlist, options=""):
     """Supply power of a cell in every input state, from an operating point each."""
     vdd = corner.vdd
-    lines = header(f"leakage of {cell}, {corner.name}", corner, models, netlist)
+    lines = header(f"leakage of {cell}, {corner.name}", corner, models, netlist, options)
     lines += [f"v{pin.lower()} {input_node(pin)} 0 dc 0" for pin in inputs]
     lines.append(instance(cell, ports, inputs, outputs))
     lines.append(".control")

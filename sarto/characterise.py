@@ -34,9 +34,9 @@ class CharacterisationError(RuntimeError):
 
 # CORNERS AND INDICES
 
-def corners(config):
-    """The [[corner]] entries of a sign-off configuration and its includes, merged by name."""
-    found = {}
+def configuration(config):
+    """The tables of a sign-off configuration and its includes, innermost first."""
+    found = []
 
     def visit(path, seen):
         if path in seen:
@@ -48,12 +48,26 @@ def corners(config):
             raise CharacterisationError(f"{path}: {error}") from None
         if "include" in data:
             visit(ROOT / data["include"], seen | {path})
+        found.append((path, data))
+
+    visit(Path(config), frozenset())
+    return found
+
+
+def spice_options(config):
+    """The [spice] options of a sign-off configuration, which every simulation of sign-off takes too."""
+    options = [data["spice"]["options"] for _, data in configuration(config) if "options" in data.get("spice", {})]
+    return " ".join(options)
+
+
+def corners(config):
+    """The [[corner]] entries of a sign-off configuration and its includes, merged by name."""
+    found = {}
+    for path, data in configuration(config):
         for entry in data.get("corner", []):
             if "name" not in entry:
                 raise CharacterisationError(f"{path}: a [[corner]] has no name")
             found.setdefault(entry["name"], {}).update(entry, source=path)
-
-    visit(Path(config), frozenset())
     result = []
     for name, entry in found.items():
         missing = [key for key in ("process", "vdd", "temp") if key not in entry]
@@ -122,14 +136,14 @@ def run_deck(job):
     return values, seconds
 
 
-def jobs_of(cell, model, netlist, corner, slews, loads_pf, folder, step_ps, models):
+def jobs_of(cell, model, netlist, corner, slews, loads_pf, folder, step_ps, models, options=""):
     ports = deck.subckt_ports(Path(netlist).read_text(), cell)
     found = []
-    text, names = deck.leakage_deck(cell, ports, model.inputs, model.outputs, corner, models, netlist)
+    text, names = deck.leakage_deck(cell, ports, model.inputs, model.outputs, corner, models, netlist, options)
     found.append(("leakage", cell, corner.name, None, text, names, folder / corner.name / cell / "leakage"))
     for pin in model.inputs:
         text, names = deck.pin_deck(cell, ports, model.inputs, model.outputs, pin, corner, models, netlist,
-                                    slews, loads_pf, step_ps)
+                                    slews, loads_pf, step_ps, options)
         found.append(("pin", cell, corner.name, pin, text, names, folder / corner.name / cell / pin))
     return found
 
@@ -273,6 +287,7 @@ def characterise(arguments):
         raise CharacterisationError(f"{arguments.cells_file}: no cell {', '.join(unknown)}")
     cells = {name: f"{arguments.prefix}{name}" for name in arguments.cells}
     corners_run = corners(arguments.config)
+    options = spice_options(arguments.config)
     if arguments.corner:
         corners_run = [corner for corner in corners_run if corner.name in arguments.corner]
     netlists = extract(arguments.config, list(cells.values()))
@@ -294,7 +309,7 @@ def characterise(arguments):
         for name, full in cells.items():
             slews, loads_pf = indices[name]
             jobs += jobs_of(full, models[name], netlists[full], corner, slews, loads_pf, run_folder,
-                            arguments.step_ps, library_models)
+                            arguments.step_ps, library_models, options)
     # pins first, the longest runs, so that the leakage runs fill the gaps
     jobs.sort(key=lambda job: (job[0] != "pin", -len(job[5])))
 
