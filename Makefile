@@ -23,7 +23,7 @@ CHARACTERISE = $(PYTHON) -m sarto.characterise --config signoff/sarto_$*.toml --
 	--prefix sarto_$*__ --library sarto_$* --lef 'build/$*/lef/{cell}.lef' --out build/$*/lib \
 	--run build/$*/characterise --verilog 'build/$*/verilog/{cell}.v' --template $* --jobs $(JOBS)
 
-.PHONY: all setup lib layout views access-report test test-sizer sizing sizing-report sizing-check check signoff clean $(TEMPLATES:%=lib-%) $(TEMPLATES:%=layout-%)
+.PHONY: all setup lib layout views access-report datasheets test test-sizer sizing sizing-report sizing-check check signoff clean $(TEMPLATES:%=lib-%) $(TEMPLATES:%=layout-%)
 
 all: lib
 
@@ -57,12 +57,23 @@ views: lib
 	  done; \
 	done
 	$(MAKE) access-report
+	$(MAKE) datasheets
 
 # S, T and the kit's XOR cells side by side, from the committed LEF.
 access-report: $(SETUP)
 	$(PYTHON) -m sarto.access_compare --s-lef lib/sarto_s/lef/*.lef --t-lef lib/sarto_t/lef/*.lef \
 	  --kit-lef $$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef \
 	  --kit-cells sky130_fd_sc_hd__xor2_4 sky130_fd_sc_hd__xnor2_4 --out doc/pin_access_s_t.rst
+
+# One datasheet per cell, S beside T and the kit, from the committed Liberty and LEF.
+datasheets: $(SETUP)
+	$(PYTHON) -m sarto.datasheet --s-lib lib/sarto_s/lib/*.lib --t-lib lib/sarto_t/lib/*.lib \
+	  --s-lef lib/sarto_s/lef/*.lef --t-lef lib/sarto_t/lef/*.lef \
+	  --kit-lib $$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
+	    $$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib \
+	  --kit-lef $$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef \
+	  --kit-cells sky130_fd_sc_hd__xor2_4 sky130_fd_sc_hd__xnor2_4 --cells cells/cells.toml \
+	  --corners tt_025C_1v80 ss_100C_1v60 --slew 0.122474 --load 0.0104785 --out doc/datasheets
 
 test: lib
 	$(TIMED) $(PYTHON) -m pytest -q tests

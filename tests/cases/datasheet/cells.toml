@@ -1,0 +1,4 @@
+[p]
+ports = ["A", "VGND", "VPWR", "Y"]
+inputs = ["A"]
+outputs = { Y = "~A" }

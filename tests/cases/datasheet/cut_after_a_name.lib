@@ -1,0 +1,2 @@
+library (x) {
+    time_unit

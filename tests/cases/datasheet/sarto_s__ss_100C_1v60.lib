@@ -1,0 +1,76 @@
+library ("sarto_s__ss_100C_1v60") {
+    time_unit : "1ns";
+    leakage_power_unit : "1nW";
+    capacitive_load_unit (1.0, "pf");
+    default_operating_conditions : "ss_100C_1v60";
+    input_threshold_pct_rise : 50;
+    input_threshold_pct_fall : 50;
+    output_threshold_pct_rise : 50;
+    output_threshold_pct_fall : 50;
+    slew_lower_threshold_pct_rise : 20;
+    slew_lower_threshold_pct_fall : 20;
+    slew_upper_threshold_pct_rise : 80;
+    slew_upper_threshold_pct_fall : 80;
+    slew_derate_from_library : 1.0;
+    lu_table_template ("delay_3x3") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3");
+        index_2("1, 2, 3");
+    }
+
+    cell ("sarto_s__p") {
+        area : 7.5072;
+        cell_leakage_power : 4.0;
+        leakage_power () {
+            when : "!A";
+            value : 6.0;
+        }
+        leakage_power () {
+            when : "A";
+            value : 2.0;
+        }
+        pin ("A") {
+            direction : "input";
+            capacitance : 0.0030;
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "!A";
+            max_capacitance : 0.04;
+            timing () {
+                related_pin : "A";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                cell_rise ("delay_3x3") {
+                    index_1("0.1, 0.2, 0.4");
+                    index_2("0.01, 0.02, 0.04");
+                    values("0.0450, 0.0675, 0.1200", \
+                    "0.0600, 0.0825, 0.1350", \
+                    "0.0900, 0.1125, 0.1650");
+                }
+                rise_transition ("delay_3x3") {
+                    index_1("0.1, 0.2, 0.4");
+                    index_2("0.01, 0.02, 0.04");
+                    values("0.0300, 0.0480, 0.0900", \
+                    "0.0360, 0.0540, 0.0960", \
+                    "0.0450, 0.0630, 0.1050");
+                }
+                cell_fall ("delay_3x3") {
+                    index_1("0.1, 0.2, 0.4");
+                    index_2("0.01, 0.02, 0.04");
+                    values("0.0600, 0.0825, 0.1350", \
+                    "0.0750, 0.0975, 0.1500", \
+                    "0.1050, 0.1275, 0.1800");
+                }
+                fall_transition ("delay_3x3") {
+                    index_1("0.1, 0.2, 0.4");
+                    index_2("0.01, 0.02, 0.04");
+                    values("0.0150, 0.0330, 0.0750", \
+                    "0.0210, 0.0390, 0.0810", \
+                    "0.0300, 0.0480, 0.0900");
+                }
+            }
+        }
+    }
+}
