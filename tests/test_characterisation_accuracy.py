@@ -84,9 +84,14 @@ def instance(text):
     return f"xdut {' '.join(NODES.get(port, port.lower()) for port in match.group(1).split())} {FULL}"
 
 
+def options():
+    """The sign-off configuration's simulator options, which the characteriser takes too."""
+    return characterise.spice_options(ROOT / "signoff" / f"sarto_{TEMPLATE}.toml")
+
+
 def header(title, corner, path):
     return [f"* {title}", f'.lib "{ngspice.model_library()}" {corner.process}', f".temp {corner.temp:g}",
-            ".option method=gear", f".include {path}", f"vdd vdd 0 {corner.vdd:g}"]
+            f".options {options()}", ".option method=gear", f".include {path}", f"vdd vdd 0 {corner.vdd:g}"]
 
 
 def energy_deck(corner, path, slew_ns, load_pf):
@@ -145,10 +150,10 @@ def test_delay_and_slew_match_the_deck_at_a_1_ps_step(tmp_path):
     ports = deck.subckt_ports(path.read_text(), FULL)
     models = ngspice.model_library()
 
-    text, names = deck.leakage_deck(FULL, ports, model.inputs, model.outputs, corner, models, path)
-    leakage = characterise.leakage_by_state(run(tmp_path / "leakage", text, names), model.inputs)
+    text, names = deck.leakage_deck(FULL, ports, model.inputs, model.outputs, corner, models, path, options())
+    leakage = characterise.leakage_by_state(run(tmp_path / "leakage", text, names), model.inputs, "leakage deck")
     text, names = deck.pin_deck(FULL, ports, model.inputs, model.outputs, PIN, corner, models, path,
-                                [slew], [load], step_ps=1)
+                                [slew], [load], step_ps=1, options=options())
     values = run(tmp_path / "pin", text, names)
     found, _ = characterise.pin_tables(values, model, PIN, corner, [slew], [load], leakage, "pin deck")
     arc = next(arc for arc in found if arc["output"] == OUTPUT and arc["when"] == WHEN)
