@@ -100,3 +100,59 @@ The Verilog ``specify`` block has one path per timing group, with the group's co
 ``+=>`` or ``-=>`` polarity from its sense, and the rise and fall delays of ``cell_rise`` and
 ``cell_fall`` at the fourth slew and the fourth load of the tt tables (0.122474 ns and, for a
 drive-4 cell, 0.0105 pF).
+
+Accuracy
+--------
+
+The time step is at most 5 ps. Sign-off simulates each table again at grid points and holds it to
+5 % or 2 ps. Our own tests hold three kinds of figure to a second simulation at one point, the
+middle of the tt tables of xor2_4 on S (slew 0.122474 ns, load 0.0104785 pF), on the arc from A
+to X when B. The figures below are from the Liberty of ``make views`` at commit 7b619f0,
+2026-12-20, and from the decks of ``tests/test_characterisation_accuracy.py`` run on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - Liberty
+     - second simulation
+     - difference
+     - bound
+   * - cell_rise, against our deck at a 1 ps step
+     - 293.490 ps
+     - 293.258 ps
+     - 0.23 ps
+     - 0.5 ps or 1 %
+   * - rise_transition, against our deck at a 1 ps step
+     - 67.037 ps
+     - 66.892 ps
+     - 0.15 ps
+     - 0.5 ps or 1 %
+   * - rise_power, against a plain deck of one edge
+     - 0.05913 pJ
+     - 0.05869 pJ
+     - 0.8 %
+     - 5 %
+   * - fall_power, against the same deck
+     - 0.01939 pJ
+     - 0.01967 pJ
+     - 1.4 %
+     - 5 %
+   * - leakage when A&B, against a transient held for 10 ms
+     - 16.384 pW
+     - 16.379 pW
+     - 0.03 %
+     - 5 %
+
+The energy and leakage bounds catch a factor of 2, a rise put for a fall and a leakage state put
+for another, and each test asserts that it does at its point. The energy bound is 5 % and not
+tighter because the supply current of this cell keeps decaying for microseconds after an edge,
+so an edge's energy grows with its window. In a probe at commit 6b0b637 the fall edge's supply
+energy at this point rose by 1.5 % (fall_power by about 3 %) from a 0.8 ns window, the
+characteriser's once the output has settled to 1 %, to a 50 ns window.
+
+Leakage and every other simulation, in the characteriser and in sign-off, take
+``gmin = 1e-15`` from the ``[spice]`` options of the sign-off configuration. At ngspice's default
+of 1e-12 S, the conductance that gmin adds from every node drew about 1.8 pA a node at 1.8 V,
+which put xor2_4's tt leakage at 37 pW where its devices draw 9.5 pW. Timing moved by less than
+0.001 ps.

@@ -25,6 +25,7 @@ MAX_TRIES = 8
 SUPPLY_PORTS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)((?:\s+\S+)*)\s*$", re.I)
+UNSETTLED = re.compile(r"^unsettled point (\S+)", re.M)
 
 
 class DeckError(ValueError):
@@ -174,6 +175,7 @@ def pin_deck(cell, ports, inputs, outputs, pin, corner, models, netlist, slews_n
                 ratio = load / loads_pf[load_index - 1]
                 lines.append(f"let settle = {SETTLE_MARGIN * ratio:.4f} * row_need")
             lines += settled_run(events, changes, starts(events, pin), vdd, step_ps, side_ramp)
+            lines += ["if unsettled > 0", f"echo \"unsettled point {point}\"", "quit", "end"]
             lines += [f"let {point}_unsettled = unsettled", f"let {point}_tries = tries",
                       f"let {point}_window = win"]
             names = [f"{point}_unsettled", f"{point}_tries", f"{point}_window"]
@@ -207,6 +209,8 @@ def pin_deck(cell, ports, inputs, outputs, pin, corner, models, netlist, slews_n
                 lines.append("let row_need = need")
             lines += [f"echo \"r_{name} = $&{name}\"" for name in names]
             printed += [f"r_{name}" for name in names]
+            # each transient keeps its plot; the settling and row vectors live in const and stay
+            lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", printed
 

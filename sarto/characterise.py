@@ -83,10 +83,13 @@ def corners(config):
     return result
 
 
-def drive(cell):
+def drive(cell, model=None):
+    """The drive strength of a cell: its cells-file entry's drive, else the number after its last _."""
+    if model is not None and model.drive is not None:
+        return model.drive
     match = re.search(r"_(\d+)$", cell)
     if not match:
-        raise CharacterisationError(f"{cell}: the name gives no drive strength")
+        raise CharacterisationError(f"{cell}: neither the cells file nor the name gives a drive strength")
     return int(match.group(1))
 
 
@@ -130,7 +133,15 @@ def run_deck(job):
     path = folder / f"{kind}.sp"
     path.write_text(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    values = ngspice.run(path, names)
+    try:
+        values = ngspice.run(path, names)
+    except ngspice.SimulationError:
+        log = path.with_suffix(".out")
+        stopped = deck.UNSETTLED.search(log.read_text()) if log.is_file() else None
+        if stopped:
+            raise CharacterisationError(f"{path}: pin {pin} at {stopped.group(1)} did not settle in "
+                                        f"{deck.MAX_TRIES} windows") from None
+        raise
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
     return values, seconds
@@ -205,7 +216,10 @@ def pin_tables(values, model, pin, corner, slews, loads_pf, leakage, deck_name):
                         slews_out[state] = measured(values, f"r_{transition}", deck_name) * 1e9
                         before = tuple(event.before[name] for name in inputs)
                         supplied = -measured(values, f"r_{charge}", deck_name) * vdd - leakage[before] * window
-                        energies[state] = (supplied - 0.5 * load * 1e-12 * vdd ** 2) * 1e12
+                        # outputs that switch together share the event's energy, each less its own load's half
+                        switching = len(changes[index - 1])
+                        own = (supplied - switching * 0.5 * load * 1e-12 * vdd ** 2) / switching
+                        energies[state] = own * 1e12
                     what = f"{deck_name}: {arc.pin} to {arc.output} ({arc.sense}), {out_edge}, {point}"
                     _, tables[f"cell_{out_edge}"][slew_index][load_index] = arc_table.slowest(delays, what)
                     _, tables[f"{out_edge}_transition"][slew_index][load_index] = arc_table.slowest(slews_out, what)
@@ -289,6 +303,10 @@ def characterise(arguments):
     corners_run = corners(arguments.config)
     options = spice_options(arguments.config)
     if arguments.corner:
+        unknown = sorted(set(arguments.corner) - {corner.name for corner in corners_run})
+        if unknown:
+            raise CharacterisationError(f"{arguments.config}: no corner {', '.join(unknown)}; its corners are "
+                                        f"{', '.join(corner.name for corner in corners_run)}")
         corners_run = [corner for corner in corners_run if corner.name in arguments.corner]
     netlists = extract(arguments.config, list(cells.values()))
     library_models = ngspice.model_library()
@@ -302,7 +320,7 @@ def characterise(arguments):
         elif arguments.reference_liberty:
             indices[name] = reference_indices(arguments.reference_liberty, full)
         else:
-            indices[name] = (SLEWS_NS, loads(drive(name)))
+            indices[name] = (SLEWS_NS, loads(drive(name, model)))
 
     jobs = []
     for corner in corners_run:
@@ -319,7 +337,12 @@ def characterise(arguments):
         for future in as_completed(futures):
             job = futures[future]
             kind, full, corner_name, pin, _, _, folder = job
-            values, seconds = future.result()
+            try:
+                values, seconds = future.result()
+            except Exception:
+                # the first failure ends the run; queued decks would only delay its report
+                pool.shutdown(wait=False, cancel_futures=True)
+                raise
             results[(full, corner_name, pin)] = values
             deck_names[(full, corner_name, pin)] = str(folder / f"{kind}.sp")
             cpu[(full, corner_name, pin)] = seconds

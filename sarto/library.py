@@ -29,6 +29,7 @@ class CellModel:
     ports: tuple[str, ...]
     inputs: tuple[str, ...]
     outputs: dict[str, str]
+    drive: int | None = None           # drive strength, where the name gives none
 
     @property
     def signal_ports(self) -> tuple[str, ...]:
@@ -70,7 +71,7 @@ def parse_cell(path: Path, name: str, entry: dict) -> CellModel:
     if not IDENTIFIER.fullmatch(name):
         raise CellTableError(f"{where}: cell name is not a Verilog identifier")
 
-    unknown_keys = set(entry) - {"ports", "inputs", "outputs"}
+    unknown_keys = set(entry) - {"ports", "inputs", "outputs", "drive"}
     if unknown_keys:
         raise CellTableError(f"{where}: unknown keys {sorted(unknown_keys)}")
     for key in ("ports", "inputs", "outputs"):
@@ -111,7 +112,11 @@ def parse_cell(path: Path, name: str, entry: dict) -> CellModel:
             if identifier not in inputs:
                 raise CellTableError(f"{where}: output '{output}' uses '{identifier}', which is not an input")
 
-    return CellModel(name, tuple(ports), tuple(inputs), dict(outputs))
+    drive = entry.get("drive")
+    if drive is not None and (not isinstance(drive, int) or isinstance(drive, bool) or drive < 1):
+        raise CellTableError(f"{where}: 'drive' must be a whole number of 1 or more")
+
+    return CellModel(name, tuple(ports), tuple(inputs), dict(outputs), drive)
 
 
 def string_list(where: str, key: str, value) -> list[str]:

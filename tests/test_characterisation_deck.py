@@ -245,3 +245,25 @@ def test_measurement_of_a_pin_deck_printed_twice_fails_with_the_deck_name():
     log = pin_log(names) + "r_s1l1_c5 = 6.6069E-15\n"
     with pytest.raises(SimulationError, match=rf"^{re.escape(DECK)}: measurement r_s1l1_c5 printed twice"):
         parse(DECK, log, names)
+
+
+def test_a_point_that_never_settles_stops_the_deck_with_its_name():
+    lines = point_blocks(xor2_deck()[0])["s1l0"]
+    assert in_order(lines, ["let tries = tries + 1", "end", "if unsettled > 0", 'echo "unsettled point s1l0"',
+                            "quit", "end", "let s1l0_unsettled = unsettled"])
+
+
+def test_every_point_throws_its_plots_away_after_printing():
+    blocks = point_blocks(xor2_deck()[0])
+    for point, lines in blocks.items():
+        echoes = [number for number, line in enumerate(lines) if line.startswith('echo "r_')]
+        assert lines.count("destroy all") == 1, point
+        assert lines.index("destroy all") > max(echoes), point
+
+
+def test_settling_vectors_are_made_before_the_first_transient():
+    lines = xor2_deck()[0].splitlines()
+    control = lines.index(".control")
+    first_tran = next(number for number, line in enumerate(lines) if line.startswith("tran "))
+    # vectors made before any transient live in the const plot, which destroy all keeps
+    assert {"let settle = 2e-10", "let row_need = 2e-10"} <= set(lines[control:first_tran])

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 
 import pytest
@@ -6,8 +7,8 @@ import pytest
 from sarto import ROOT
 from sarto.arcs import ArcError
 from sarto.characterisation_deck import Corner, pin_deck
-from sarto.characterise import (CharacterisationError, area, assemble, corners, drive, loads, pin_tables,
-                                reference_indices)
+from sarto.characterise import (CharacterisationError, area, assemble, corners, drive, loads, main, pin_tables,
+                                reference_indices, run_deck)
 from sarto.library import load_cells
 
 CASES = ROOT / "tests" / "cases" / "characterise"
@@ -133,8 +134,19 @@ def test_drive_is_the_number_at_the_end_of_the_name(cell, strength):
 
 @pytest.mark.parametrize("cell", ["tie", "xor2", "xor2_4b"])
 def test_name_without_a_drive_fails(cell):
-    with pytest.raises(CharacterisationError, match=f"^{cell}: the name gives no drive strength"):
+    with pytest.raises(CharacterisationError,
+                       match=f"^{cell}: neither the cells file nor the name gives a drive strength"):
         drive(cell)
+
+
+def test_drive_of_the_cells_file_serves_a_name_without_one():
+    assert drive("eq2", CELLS["eq2"]) == 4
+    assert loads(drive("eq2", CELLS["eq2"]))[-1] == pytest.approx(0.2196)
+
+
+def test_drive_of_the_name_serves_where_the_cells_file_has_none():
+    assert CELLS["xor2_4"].drive is None
+    assert drive("xor2_4", CELLS["xor2_4"]) == 4
 
 
 def test_reference_indices_are_those_of_the_first_cell_rise_table():
@@ -300,6 +312,24 @@ def test_energy_of_an_arc_is_the_mean_over_its_side_states():
     assert found["A", "positive_unate"]["rise_power"][0][1] == pytest.approx(expected)
 
 
+def test_outputs_that_switch_together_share_the_energy_each_less_its_own_load_half():
+    values = measurements("half_adder", "A")
+    values["r_s0l1_window"] = 2e-9
+    values["r_s0l1_q4"] = -30e-15
+    found, _ = pin_tables(values, CELLS["half_adder"], "A", CORNER, SLEWS, LOADS, LEAKAGE_2,
+                          deck_name("half_adder", "A"))
+    arcs = {(arc["output"], arc["sense"]): arc for arc in found}
+
+    # A rises at event 4 from A B = 01: COUT rises and SUM falls, each into 0.01 pF
+    supplied = 30e-15 * VDD
+    leaked = LEAKAGE_2[0, 1] * 2e-9
+    stored = 0.5 * 0.01e-12 * VDD ** 2             # J, on each output's load
+    expected = (supplied - leaked - 2 * stored) / 2 * 1e12
+    assert expected == pytest.approx(0.0078)
+    assert arcs["COUT", "positive_unate"]["rise_power"][0][1] == pytest.approx(expected)
+    assert arcs["SUM", "negative_unate"]["fall_power"][0][1] == pytest.approx(expected)
+
+
 # PIN CAPACITANCE
 
 # A rises at events 1 and 4 and falls at events 2 and 5, and the middle of a 2 x 2 table is s1l1
@@ -359,3 +389,27 @@ def test_missing_leakage_measurement_fails_with_the_cell_and_its_name():
     names = {pin: deck_name("xor2_4", pin) for pin in ("A", "B")}
     with pytest.raises(CharacterisationError, match="sarto_case__xor2_4.*r_leakage2"):
         assemble("sarto_case__xor2_4", CELLS["xor2_4"], CORNER, SLEWS, LOADS, 17.5168, runs, names)
+
+
+# RUNS
+
+def test_a_deck_stopped_by_a_point_that_never_settles_fails_with_the_point(tmp_path, monkeypatch):
+    # a stand-in ngspice that prints what a pin deck prints when a point gives up
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    stand_in = bin_folder / "ngspice"
+    stand_in.write_text('#!/bin/sh\necho "unsettled point s1l0"\n')
+    stand_in.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    job = ("pin", "sarto_case__xor2_4", "tt_025C_1v80", "A", "* deck\n", ["r_s0l0_unsettled"], tmp_path / "run")
+    with pytest.raises(CharacterisationError, match=r"pin\.sp: pin A at s1l0 did not settle in 8 windows"):
+        run_deck(job)
+
+
+def test_a_corner_that_the_configuration_lacks_fails_with_its_name(capsys):
+    status = main(["--config", str(CASES / "config.toml"), "--cells-file", str(CASES / "cells.toml"),
+                   "--prefix", "sarto_case__", "--library", "sarto_case", "--lef", "{cell}.lef", "--out", "out",
+                   "--run", "run", "--corner", "tt_25C_1v80", "xor2_4"])
+    assert status == 1
+    error = capsys.readouterr().err
+    assert "no corner tt_25C_1v80; its corners are tt_025C_1v80, ss_100C_1v60" in error

@@ -186,6 +186,7 @@ def test_case_file_keeps_port_order(tmp_path):
     ("verilog_unknown_output.toml", "inv_1", "output 'Z' is not in ports"),
     ("verilog_unknown_operand.toml", "nand2", "uses 'C', which is not an input"),
     ("verilog_garbled.toml", "inv_4", "not valid TOML"),
+    ("verilog_bad_drive.toml", "eq2", "'drive' must be a whole number of 1 or more"),
 ])
 def test_bad_cells_file_fails(tmp_path, case, cell, message):
     out = tmp_path / f"{cell}.v"

@@ -39,3 +39,14 @@ outputs = { X = "A ^ B ^ C" }
 ports = ["VGND", "VNB", "VPB", "VPWR", "HI", "LO"]
 inputs = []
 outputs = { HI = "1'b1", LO = "1'b0" }
+
+[half_adder]
+ports = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM"]
+inputs = ["A", "B"]
+outputs = { COUT = "A & B", SUM = "A ^ B" }
+
+[eq2]
+ports = ["A0", "A1", "B0", "B1", "VGND", "VNB", "VPB", "VPWR", "EQ"]
+inputs = ["A0", "A1", "B0", "B1"]
+outputs = { EQ = "~(A0 ^ B0) & ~(A1 ^ B1)" }
+drive = 4
