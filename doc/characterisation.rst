@@ -156,3 +156,14 @@ Leakage and every other simulation, in the characteriser and in sign-off, take
 of 1e-12 S, the conductance that gmin adds from every node drew about 1.8 pA a node at 1.8 V,
 which put xor2_4's tt leakage at 37 pW where its devices draw 9.5 pW. Timing moved by less than
 0.001 ps.
+
+Limits
+------
+
+- Each table holds the slowest side state that its condition allows, as sign-off asks. A
+  minimum-delay (hold) analysis that reads the same tables is therefore optimistic where the
+  side states of one arc differ: by up to 266 ps (about 35 %) on a 4-input XOR made of three
+  xor2_4, in the characteriser's review. The xor2 cells have one side state an arc, so their
+  tables are exact for both.
+- Outputs of one cell are loaded alike at every point of the table.
+- A drive-8 cell's load index ends at 0.4392 pF, where the kit's buf_8 goes to 5 pF.

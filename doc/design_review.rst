@@ -2,7 +2,8 @@ Design review
 =============
 
 The first table holds the findings of the review of the plan (R1 to R9) and the cases of the
-second review (C1 and C2). The last table holds the review of template T (V1 to V15). Each row names the test or run that covers it. A part that is not
+second review (C1 and C2). The next table holds the review of template T (V1 to V15), and the
+last the review of the characteriser (W1 to W15). Each row names the test or run that covers it. A part that is not
 built yet points at its row in ``signoff/pending``.
 
 .. list-table::
@@ -356,3 +357,121 @@ reviewers made are one row.
 
 Not taken up: time limits on Magic, ngspice and sign-off runs, which the budgets reviewer asked
 for. Our runs are limited by count and not by seconds, and CI's own limit ends a run that hangs.
+
+Review of the characteriser
+---------------------------
+
+The characteriser follows the plan, with three changes found while building it: side pins move
+between states on the fastest ramp of the table, a walk leaves out the side states under which
+its pin moves no output, and every simulation takes the sign-off configuration's ``gmin``. Two
+reviewers who had no part in it each hunted one kind of failure (ordinary operation with limits
+and errors; budgets and CI) with the kit and tools on this machine, and stopped at five. Rows W1
+to W4 were found while building it, W5 to W9 by the unit tests written for it, W10 to W14 by the
+first reviewer and W15 on by the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 30
+
+   * - case
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - W1
+     - A ``meas`` that fails inside ``.control`` leaves the vector of an earlier run, so a retried
+       or later point could print a stale value as its own.
+     - degrades a result
+     - Every measurement is named for its point, so a failed one prints no number and the log
+       reader stops with the deck named. The settling checks are set to a failing level before
+       each ``find``.
+     - ``test_every_output_change_must_settle_to_one_percent_of_the_supply``, the pin-deck log
+       tests in ``tests/test_characterisation_deck.py``.
+   * - W2
+     - At ngspice's default gmin of 1e-12 S every node draws about 1.8 pA at 1.8 V, which put
+       xor2_4's tt leakage at 37 pW where its devices draw 9.5 pW.
+     - degrades a result
+     - The sign-off configurations set ``gmin = 1e-15`` in ``[spice]``, and the characteriser
+       reads and takes the same options. Timing moved by less than 0.001 ps.
+     - ``test_leakage_of_one_state_matches_a_held_transient``, and the arcs check of ``signoff
+       run`` on S and T.
+   * - W3
+     - A side pin moving between states took the measured pin's ramp, up to 2.5 ns, only to set
+       up the next state.
+     - minor
+     - Side pins ramp on the fastest slew of the table, in windows of their own.
+     - ``test_sources_follow_the_walk_of_pin_a``.
+   * - W4
+     - A walk took every side state, also those under which the pin moves no output (B low for A
+       of an AND), which cost windows and measured nothing.
+     - minor
+     - The walk leaves such states out.
+     - ``test_walk_with_outputs_leaves_out_side_states_that_move_nothing``.
+   * - W5
+     - ``slowest`` refused NaN but took an infinite value, which then won as the slowest.
+     - degrades a result
+     - Only finite numbers are taken.
+     - ``test_slowest_of_an_infinite_value_fails_with_the_table_named``.
+   * - W6
+     - A corner without a name or with a ``vdd`` that is not a number, a missing measurement and
+       a missing leakage state failed with a bare ``KeyError`` or ``ValueError`` that named no
+       file, deck or cell.
+     - minor
+     - Each fails with the file, corner, deck or cell named.
+     - ``test_corner_without_a_name_fails_with_the_file_named`` and the three tests beside it.
+   * - W7
+     - ``area`` searched past a macro's ``END``, so a macro without ``SIZE`` took the next
+       macro's area.
+     - degrades a result
+     - The size is read between the macro's ``MACRO`` and ``END`` lines.
+     - ``test_macro_without_a_size_fails_even_when_a_later_macro_has_one``.
+   * - W8
+     - Liberty text that stops after an attribute name or inside an argument list raised
+       ``IndexError`` in the reader.
+     - minor
+     - The reader fails with ``the text stops inside a group``.
+     - ``test_text_that_stops_inside_a_group_fails``.
+   * - W9
+     - The energy of an event takes off the leakage of the state before it over the whole window,
+       while the state after holds for most of the window.
+     - minor
+     - None. The difference is about 1e-19 J against edges of 1e-14 J.
+     - ``test_energy_is_the_supply_charge_less_leakage_and_the_load_half`` holds the present rule.
+   * - W10
+     - eq2 and gt1 carry no drive in their names, and the load index is set by drive, so they
+       would have stopped ``make lib``.
+     - blocks CI
+     - A cell may give ``drive`` in ``cells/cells.toml``; the name's number serves otherwise, and
+       a cell with neither fails.
+     - ``test_drive_of_the_cells_file_serves_a_name_without_one``,
+       ``test_bad_cells_file_fails`` (a drive of 0).
+   * - W11
+     - An output that never settles (an inv_4 with 60 kohm from Y to ground, high at 1.759 V) ran
+       eight windows at each of 49 points, 392 transients in 216 CPU s and 3.6 GB, and the error
+       came only after every other deck had run.
+     - blocks CI
+     - The deck quits at the first point that gives up, naming it, and the first failed deck
+       ends the run.
+     - ``test_a_point_that_never_settles_stops_the_deck_with_its_name``,
+       ``test_a_deck_stopped_by_a_point_that_never_settles_fails_with_the_point``.
+   * - W12
+     - Every transient kept its plot, so a deck the size of a 4-input XOR pin peaked at 2.0 to
+       2.5 GB, and eight at once would fill the machine.
+     - blocks CI
+     - Each point throws its plots away after printing (``destroy all``). The settling vectors are
+       made before the first transient, in the plot that stays. The reviewer's deck then peaked at
+       173 MB with the same printed values.
+     - ``test_every_point_throws_its_plots_away_after_printing``,
+       ``test_settling_vectors_are_made_before_the_first_transient``.
+   * - W13
+     - In a cell with two outputs, an event that moves both gave its whole energy to each
+       output's arc and took off only one load's half C V\ :sup:`2`.
+     - degrades a result
+     - Outputs that switch together share the event's energy, each less its own load's half.
+       Each output's delay is still measured with the other output on the same swept load.
+     - ``test_outputs_that_switch_together_share_the_energy_each_less_its_own_load_half``.
+   * - W14
+     - ``--corner`` with a name that the configuration lacks wrote no Liberty and exited 0.
+     - minor
+     - It fails, naming the corner and the corners there are.
+     - ``test_a_corner_that_the_configuration_lacks_fails_with_its_name``.

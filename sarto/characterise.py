@@ -351,6 +351,9 @@ def characterise(arguments):
 
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
+    # a corner renamed since the last run would leave its file for make views to copy
+    for stale in out.glob(f"{arguments.library}__*.lib"):
+        stale.unlink()
     written = {}
     for corner in corners_run:
         assembled = []
