@@ -23,9 +23,20 @@ CHARACTERISE = $(PYTHON) -m sarto.characterise --config signoff/sarto_$*.toml --
 	--prefix sarto_$*__ --library sarto_$* --lef 'build/$*/lef/{cell}.lef' --out build/$*/lib \
 	--run build/$*/characterise --verilog 'build/$*/verilog/{cell}.v' --template $* --jobs $(JOBS)
 
+# HD_REF: the kit's xor2_4, xnor2_4 and xor3_4 through our characteriser on their extracted
+# layout. The kit's index points differ between its tt and ss files, so each corner is a run of
+# its own, with that corner's Liberty as the reference and a run folder of its own.
+KIT_HD = $$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
+HD_REF_CORNERS := tt_025C_1v80 ss_100C_1v60
+HD_REF_CELLS_tt_025C_1v80 := xor2_4 xnor2_4 xor3_4
+# xnor2_4 is left out at ss, where the kit's index is too coarse for the arcs check (signoff/pending)
+HD_REF_CELLS_ss_100C_1v60 := xor2_4 xor3_4
+
 .PHONY: all setup lib layout views access-report test test-sizer sizing sizing-report sizing-check check signoff clean $(TEMPLATES:%=lib-%) $(TEMPLATES:%=layout-%)
 
 all: lib
+
+.PHONY: lib-hd_ref $(HD_REF_CORNERS:%=lib-hd_ref-%) hd_ref-report    # hd_ref
 
 # Venvs and packages; tools/setup.sh is safe to run again.
 setup: $(SETUP)
@@ -44,6 +55,19 @@ $(TEMPLATES:%=layout-%): layout-%: $(SETUP)
 
 $(TEMPLATES:%=lib-%): lib-%: layout-%
 	$(call TIMED_AS,characterise-$*) $(CHARACTERISE) $(CELLS_$*)
+
+# HD_REF: Liberty of the kit cells, and the characterisation report from the last sign-off run
+lib-hd_ref: $(HD_REF_CORNERS:%=lib-hd_ref-%)
+
+$(HD_REF_CORNERS:%=lib-hd_ref-%): lib-hd_ref-%: $(SETUP)
+	$(call TIMED_AS,characterise-hd_ref-$*) $(PYTHON) -m sarto.characterise --config signoff/hd_ref.toml \
+	  --cells-file cells/kit_cells.toml --prefix sky130_fd_sc_hd__ --library hd_ref \
+	  --lef $(KIT_HD)/lef/sky130_fd_sc_hd.lef --reference-liberty $(KIT_HD)/lib/sky130_fd_sc_hd__$*.lib \
+	  --corner $* --out build/hd_ref/lib --run build/hd_ref/characterise/$* --jobs $(JOBS) $(HD_REF_CELLS_$*)
+
+hd_ref-report: $(SETUP)
+	$(PYTHON) -m sarto.reference_report --signoff build/signoff/hd_ref --hd-ref-lib build/hd_ref/lib \
+	  --kit-lib $(KIT_HD)/lib --s-lib build/s/lib --t-lib build/t/lib --out doc/characterisation_report.rst
 
 # Copy the built views over the committed ones; sign-off holds them equal.
 # Only a template on a site of its own has a tlef.
@@ -103,6 +127,8 @@ signoff: lib
 	for template in $(TEMPLATES); do \
 	  $(TIMED_EACH) signoff run signoff/sarto_$$template.toml || status=1; \
 	done; \
+	$(MAKE) -o $(SETUP) lib-hd_ref || status=1; \
+	$(call TIMED_AS,signoff-hd_ref) signoff run signoff/hd_ref.toml || status=1; \
 	exit $$status
 
 # make check keeps going past a failed part, so one run shows every verdict.
