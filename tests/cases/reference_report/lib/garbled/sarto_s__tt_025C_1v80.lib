@@ -1,0 +1,3 @@
+library ("x") {
+    cell ("kitlib__p") {
+        area : 1.0;
