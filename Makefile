@@ -23,9 +23,16 @@ CHARACTERISE = $(PYTHON) -m sarto.characterise --config signoff/sarto_$*.toml --
 	--prefix sarto_$*__ --library sarto_$* --lef 'build/$*/lef/{cell}.lef' --out build/$*/lib \
 	--run build/$*/characterise --verilog 'build/$*/verilog/{cell}.v' --template $* --jobs $(JOBS)
 
+# HD_REF: the kit's xor2_4, xnor2_4 and xor3_4 through our characteriser on their extracted
+# layout, at our own index points for their drive, as our cells are
+KIT_HD = $$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
+HD_REF_CELLS := xor2_4 xnor2_4 xor3_4
+
 .PHONY: all setup lib layout views access-report datasheets test test-sizer sizing sizing-report sizing-check check signoff clean $(TEMPLATES:%=lib-%) $(TEMPLATES:%=layout-%)
 
 all: lib
+
+.PHONY: lib-hd_ref hd_ref-report
 
 # Venvs and packages; tools/setup.sh is safe to run again.
 setup: $(SETUP)
@@ -44,6 +51,17 @@ $(TEMPLATES:%=layout-%): layout-%: $(SETUP)
 
 $(TEMPLATES:%=lib-%): lib-%: layout-%
 	$(call TIMED_AS,characterise-$*) $(CHARACTERISE) $(CELLS_$*)
+
+# HD_REF: Liberty of the kit cells, and the characterisation report from the last sign-off run
+lib-hd_ref: $(SETUP)
+	$(call TIMED_AS,characterise-hd_ref) $(PYTHON) -m sarto.characterise --config signoff/hd_ref.toml \
+	  --cells-file cells/kit_cells.toml --prefix sky130_fd_sc_hd__ --library hd_ref \
+	  --lef $(KIT_HD)/lef/sky130_fd_sc_hd.lef --out build/hd_ref/lib --run build/hd_ref/characterise \
+	  --jobs $(JOBS) $(HD_REF_CELLS)
+
+hd_ref-report: $(SETUP)
+	$(PYTHON) -m sarto.reference_report --signoff build/signoff/hd_ref --hd-ref-lib build/hd_ref/lib \
+	  --kit-lib $(KIT_HD)/lib --s-lib build/s/lib --t-lib build/t/lib --out doc/characterisation_report.rst
 
 # Copy the built views over the committed ones; sign-off holds them equal.
 # Only a template on a site of its own has a tlef.
@@ -114,6 +132,8 @@ signoff: lib
 	for template in $(TEMPLATES); do \
 	  $(TIMED_EACH) signoff run signoff/sarto_$$template.toml || status=1; \
 	done; \
+	$(MAKE) -o $(SETUP) lib-hd_ref || status=1; \
+	$(call TIMED_AS,signoff-hd_ref) signoff run signoff/hd_ref.toml || status=1; \
 	exit $$status
 
 # make check keeps going past a failed part, so one run shows every verdict.
