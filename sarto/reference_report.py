@@ -252,9 +252,10 @@ def render(run, corners, pending, side, arguments, command):
              "   Do not edit. Run make hd_ref-report again after a sign-off run of the hd_ref configuration.", "",
              "Characterisation against the kit", "================================", "",
              f"We characterise the kit's xor2_4, xnor2_4 and xor3_4 ({KIT_LIBRARY}) with ``sarto.characterise`` "
-             "on their own layout, extracted with RC by sign-off, at the kit's index points of each corner. "
-             "Sign-off's reference check holds every delay and slew entry of our tables against the kit's "
-             f"Liberty of the same corner, and passes a corner whose median error is at most {LIMIT_PCT:g} %.", "",
+             "on their own layout, extracted with RC by sign-off, at the index points that Characterisation "
+             "gives our drive-4 cells. Sign-off's reference check holds every delay and slew entry of our "
+             "tables against the kit's Liberty of the same corner, and passes a corner whose median error is "
+             f"at most {LIMIT_PCT:g} %.", "",
              f"The figures come from the sign-off run that finished on {run.finished:%Y-%m-%d %H:%M} UTC "
              f"(``signoff run signoff/{run.name}.toml``, signoff {run.version}). Our Liberty of the kit cells is "
              "written by ``make lib-hd_ref``.", "",
