@@ -22,7 +22,7 @@ xnor2_4 come from the sizer, a logical-effort sweep on extracted layout on each 
 | `make views` | copies the built LEF, CDL, Liberty, Verilog and T's site LEF over the committed ones in `lib/`, and writes `doc/pin_access_s_t.rst` and the datasheets in `doc/datasheets/` |
 | `make lib-hd_ref` | characterises the kit's xor2_4, xnor2_4 and xor3_4 on their extracted layout with our characteriser; `make signoff` runs it before the hd_ref configuration |
 | `make hd_ref-report` | writes `doc/characterisation_report.rst` from the last sign-off run of hd_ref |
-| `make sizing` | the sizer's calibration and sweep on S and on T: rewrites `sizes/`, each record, `doc/sizing_<template>.rst` and the side-by-side `doc/sizing_s_t.rst`, then the views (S 71 s of wall time and 4.3 CPU minutes, T 127 s and 11.0 CPU minutes, with `JOBS=7`, run of 2026-12-20 05:40 UTC) |
+| `make sizing` | the sizer's calibration and sweep on S and on T: rewrites `sizes/`, each record, `doc/sizing_<template>.rst` and the side-by-side `doc/sizing_s_t.rst`, then the views (the sweeps took S 29 s of wall time and 1.5 CPU minutes, T 63 s and 3.6 CPU minutes, with `JOBS=7`, run of 2026-12-20 09:53 UTC) |
 | `make sizing-report` | renders the three sizing reports again from the committed records, without a sweep |
 | `make sizing-check` | simulates each committed sizing point again; part of `make check` |
 
