@@ -24,9 +24,11 @@ CHARACTERISE = $(PYTHON) -m sarto.characterise --config signoff/sarto_$*.toml --
 	--run build/$*/characterise --verilog 'build/$*/verilog/{cell}.v' --template $* --jobs $(JOBS)
 
 # HD_REF: the kit's xor2_4, xnor2_4 and xor3_4 through our characteriser on their extracted
-# layout, at our own index points for their drive, as our cells are
+# layout, at our own index points for their drive. One more slew point at 1 ns, because xor3_4's
+# tables bend between 0.65 and 1.5 ns, where sign-off checks these tables between points.
 KIT_HD = $$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
 HD_REF_CELLS := xor2_4 xnor2_4 xor3_4
+HD_REF_SLEWS := 0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.0 1.5
 
 .PHONY: all setup lib layout views access-report datasheets test test-sizer sizing sizing-report sizing-check check signoff clean $(TEMPLATES:%=lib-%) $(TEMPLATES:%=layout-%)
 
@@ -57,7 +59,7 @@ lib-hd_ref: $(SETUP)
 	$(call TIMED_AS,characterise-hd_ref) $(PYTHON) -m sarto.characterise --config signoff/hd_ref.toml \
 	  --cells-file cells/kit_cells.toml --prefix sky130_fd_sc_hd__ --library hd_ref \
 	  --lef $(KIT_HD)/lef/sky130_fd_sc_hd.lef --out build/hd_ref/lib --run build/hd_ref/characterise \
-	  --jobs $(JOBS) $(HD_REF_CELLS)
+	  --slews $(HD_REF_SLEWS) --jobs $(JOBS) $(HD_REF_CELLS)
 
 hd_ref-report: $(SETUP)
 	$(PYTHON) -m sarto.reference_report --signoff build/signoff/hd_ref --hd-ref-lib build/hd_ref/lib \

@@ -4,8 +4,11 @@ A pin deck loads the models once and steps input slew and output load with alter
 .control. Each transient walks the pin through every side state (arcs.walk), one event per
 window. The window of the measured pin is its ramp plus a settling time that follows the delay
 measured at the previous point. A side pin moves between states on the fastest ramp of the
-table, so its window costs little at a slow point. A settling time whose outputs have not
-settled to within 1 % of the rail is doubled and the point run again, at most MAX_TRIES times."""
+table, in a window whose settling time follows the first point of the load row, which has the
+same ramp. Where an output has not settled to within 1 % of the rail, both settling times are
+doubled and the point run again, at most MAX_TRIES times. The time step is a tenth of the
+fastest output slew of the previous point (of the row's first point at the start of a row),
+between LEAST_STEP_PS and the step given."""
 
 import re
 from dataclasses import dataclass
@@ -22,6 +25,8 @@ LEAST_SETTLE = 20e-12
 SETTLE_MARGIN = 1.3
 SETTLE_SLEWS = 3               # 20-80 % slews after the 50 % crossing that settle an output
 MAX_TRIES = 8
+LEAST_STEP_PS = 1
+STEPS_PER_SLEW = 10            # time steps across the fastest output slew of the previous point
 SUPPLY_PORTS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)((?:\s+\S+)*)\s*$", re.I)
@@ -161,7 +166,10 @@ def pin_deck(cell, ports, inputs, outputs, pin, corner, models, netlist, slews_n
     lines += [source(name, events, pin, vdd) for name in inputs]
     lines.append(instance(cell, ports, inputs, outputs))
     lines += [f"c{output.lower()} {output_node(output)} 0 {{load}}" for output in outputs]
-    lines += [".control", f"let settle = {FIRST_SETTLE:g}", f"let row_need = {FIRST_SETTLE:g}"]
+    # vectors made before the first transient live in the const plot, which destroy all keeps
+    largest_step, least_step = step_ps * 1e-12, min(LEAST_STEP_PS, step_ps) * 1e-12
+    lines += [".control", f"let settle = {FIRST_SETTLE:g}", f"let side_settle = {FIRST_SETTLE:g}",
+              f"let row_need = {FIRST_SETTLE:g}", f"let step = {least_step:g}", f"let row_step = {least_step:g}"]
 
     printed = []
     for load_index, load in enumerate(loads_pf):
@@ -173,15 +181,16 @@ def pin_deck(cell, ports, inputs, outputs, pin, corner, models, netlist, slews_n
                       f"let ramp = {ramp:.6e}"]
             if slew_index == 0 and load_index > 0:
                 ratio = load / loads_pf[load_index - 1]
-                lines.append(f"let settle = {SETTLE_MARGIN * ratio:.4f} * row_need")
-            lines += settled_run(events, changes, starts(events, pin), vdd, step_ps, side_ramp)
+                lines += [f"let settle = {SETTLE_MARGIN * ratio:.4f} * row_need", "let side_settle = settle",
+                          "let step = row_step"]
+            lines += settled_run(events, changes, starts(events, pin), vdd, side_ramp)
             lines += ["if unsettled > 0", f"echo \"unsettled point {point}\"", "quit", "end"]
             lines += [f"let {point}_unsettled = unsettled", f"let {point}_tries = tries",
                       f"let {point}_window = win"]
             names = [f"{point}_unsettled", f"{point}_tries", f"{point}_window"]
 
             # tables and charges
-            need = [f"let need = {LEAST_SETTLE:g}"]
+            need = [f"let need = {LEAST_SETTLE:g}", "let fastest = 1"]
             for index, event in enumerate(events, start=1):
                 if event.pin != pin:
                     continue
@@ -197,16 +206,19 @@ def pin_deck(cell, ports, inputs, outputs, pin, corner, models, netlist, slews_n
                     lines.append(f"meas tran {slew_name} trig v({node}) val={low * vdd:g} td=$&t{index} "
                                  f"{out_edge}=1 targ v({node}) val={high * vdd:g} td=$&t{index} {out_edge}=1")
                     need += [f"let late = {delay} + {SETTLE_SLEWS} * {slew_name} - ramp / 2",
-                             "if late > need", "let need = late", "end"]
+                             "if late > need", "let need = late", "end",
+                             f"if {slew_name} < fastest", f"let fastest = {slew_name}", "end"]
                     names += [delay, slew_name]
                 charge, pin_charge = event_names(point, index)
                 lines += [f"meas tran {charge} integ i(vdd) from=$&t{index} to=$&t{index + 1}",
                           f"meas tran {pin_charge} integ i(v{pin.lower()}) from=$&t{index} to=$&t{index + 1}"]
                 names += [charge, pin_charge]
             lines += need
-            lines.append(f"let settle = {SETTLE_MARGIN} * need")
+            lines += [f"let settle = {SETTLE_MARGIN} * need", f"let step = fastest / {STEPS_PER_SLEW}",
+                      f"if step > {largest_step:g}", f"let step = {largest_step:g}", "end",
+                      f"if step < {least_step:g}", f"let step = {least_step:g}", "end"]
             if slew_index == 0:
-                lines.append("let row_need = need")
+                lines += ["let row_need = need", "let side_settle = settle", "let row_step = step"]
             lines += [f"echo \"r_{name} = $&{name}\"" for name in names]
             printed += [f"r_{name}" for name in names]
             # each transient keeps its plot; the settling and row vectors live in const and stay
@@ -215,16 +227,16 @@ def pin_deck(cell, ports, inputs, outputs, pin, corner, models, netlist, slews_n
     return "\n".join(lines) + "\n", printed
 
 
-def settled_run(events, changes, times, vdd, step_ps, side_ramp):
+def settled_run(events, changes, times, vdd, side_ramp):
     """Control lines that run the transient until every output settles in its window."""
     count = len(events)
     measured, side = times[count + 1]
     lines = ["let tries = 0", "let unsettled = 1", "while unsettled > 0",
              f"if tries >= {MAX_TRIES}", "break", "end",
-             "let win = ramp + settle", f"let swin = {side_ramp:.6e} + settle",
+             "let win = ramp + settle", f"let swin = {side_ramp:.6e} + side_settle",
              "alterparam win = $&win", "alterparam swin = $&swin", "reset",
              f"let stop = {measured + 0.01:g} * win + {side} * swin",
-             f"tran {step_ps:g}p $&stop 0 {step_ps:g}p"]
+             "tran $&step $&stop 0 $&step"]
     lines += [f"let t{index} = {time_expression(times[index])}" for index in range(1, count + 2)]
     lines.append("let unsettled = 0")
     for index, change in enumerate(changes, start=1):
@@ -235,7 +247,8 @@ def settled_run(events, changes, times, vdd, step_ps, side_ramp):
                       f"meas tran end{index}_{output.lower()} find v({node}) at=$&t{index + 1}",
                       f"if abs(end{index}_{output.lower()} - {level * vdd:g}) > {SETTLED * vdd:g}",
                       "let unsettled = 1", "end"]
-    lines += ["if unsettled > 0", "let settle = 2 * settle", "end", "let tries = tries + 1", "end"]
+    lines += ["if unsettled > 0", "let settle = 2 * settle", "let side_settle = 2 * side_settle", "end",
+              "let tries = tries + 1", "end"]
     return lines
 
 

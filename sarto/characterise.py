@@ -280,6 +280,18 @@ def report(path, cpu, wall, cells, corners_run):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def remove_stale(out, library, corner_names):
+    """Removes the library's Liberty files of corners that the configuration no longer has, which
+    make views would otherwise copy; returns their names."""
+    kept = {f"{library}__{name}.lib" for name in corner_names}
+    removed = []
+    for stale in sorted(Path(out).glob(f"{library}__*.lib")):
+        if stale.name not in kept:
+            stale.unlink()
+            removed.append(stale.name)
+    return removed
+
+
 # COMMAND LINE
 
 def extract(config, names):
@@ -316,11 +328,11 @@ def characterise(arguments):
     for name, full in cells.items():
         model = models[name]
         if not model.inputs:
-            indices[name] = (SLEWS_NS, ())
+            indices[name] = (tuple(arguments.slews or SLEWS_NS), ())
         elif arguments.reference_liberty:
             indices[name] = reference_indices(arguments.reference_liberty, full)
         else:
-            indices[name] = (SLEWS_NS, loads(drive(name, model)))
+            indices[name] = (tuple(arguments.slews or SLEWS_NS), loads(drive(name, model)))
 
     jobs = []
     for corner in corners_run:
@@ -351,9 +363,7 @@ def characterise(arguments):
 
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
-    # a corner renamed since the last run would leave its file for make views to copy
-    for stale in out.glob(f"{arguments.library}__*.lib"):
-        stale.unlink()
+    remove_stale(out, arguments.library, [corner.name for corner in corners(arguments.config)])
     written = {}
     for corner in corners_run:
         assembled = []
@@ -393,6 +403,7 @@ def main(argv=None):
     parser.add_argument("--verilog", help="Verilog of each cell to rewrite with specify delays, with {cell}")
     parser.add_argument("--template", help="template name for the Verilog models")
     parser.add_argument("--reference-liberty", help="take each cell's indices from this Liberty file")
+    parser.add_argument("--slews", type=float, nargs="+", help="slew index in ns, rising (default: SLEWS_NS)")
     parser.add_argument("--corner", action="append", help="characterise only this corner (repeatable)")
     parser.add_argument("--step-ps", type=float, default=STEP_PS, help=f"largest time step (default {STEP_PS})")
     parser.add_argument("--jobs", type=int, default=4)
@@ -401,6 +412,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     if arguments.verilog and not arguments.template:
         parser.error("--verilog needs --template")
+    if arguments.slews and (len(arguments.slews) < 5 or any(
+            not 0 < first < second for first, second in zip(arguments.slews, arguments.slews[1:]))):
+        parser.error("--slews needs five or more rising slews above zero")
     try:
         characterise(arguments)
     except (CharacterisationError, CellTableError, ngspice.SimulationError, deck.DeckError,

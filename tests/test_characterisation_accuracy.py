@@ -10,8 +10,12 @@ PIN, OUTPUT = "A", "X"
 WHEN = "B"                     # the negative-unate arc of A, X = !A while B is high
 HELD = "A&B"                   # leakage state, well above every other
 
+# The fast, lightly loaded corner of the tables, where an edge spans few time steps
+FAST_CELL = "inv_4"
+FAST_POINT = (2, 1)            # slew and load index
+
 # BOUNDS
-# The tables run at a 5 ps step and the check at 1 ps. The larger of 0.5 ps and 1 % still
+# The tables run at a step of at most 5 ps and the check at 1 ps. The larger of 0.5 ps and 1 % still
 # fails a neighbouring load, the other edge or the other arc of A, each 3 ps or more away here.
 DELAY_BOUND_PS = 0.5
 DELAY_BOUND_SHARE = 0.01
@@ -164,6 +168,35 @@ def test_delay_and_slew_match_the_deck_at_a_1_ps_step(tmp_path):
         bound = max(DELAY_BOUND_PS * 1e-3, DELAY_BOUND_SHARE * simulated)
         assert abs(built_value - simulated) <= bound, \
             f"{table} at {slew} ns, {load} pF: Liberty {built_value} ns, 1 ps step {simulated} ns"
+
+
+def test_fast_lightly_loaded_point_of_inv_4_matches_the_deck_at_a_1_ps_step(tmp_path):
+    """cell_fall and fall_transition of inv_4 on S at the third slew and second load of the tt
+    tables, where its output falls in about 14 ps, against that one point run again with a 1 ps step."""
+    corner = typical_corner()
+    full = cell_name(TEMPLATE, FAST_CELL)
+    path = built(ROOT / "build" / TEMPLATE / "lib" / f"sarto_{TEMPLATE}__{corner.name}.lib")
+    timing = liberty.read(path.read_text()).one("cell", full).one("pin", "Y").one("timing")
+    model = load_cells(ROOT / "cells" / "cells.toml")[FAST_CELL]
+    netlist_path = built(ROOT / "build" / "extracted" / f"{full}.spice")
+    ports = deck.subckt_ports(netlist_path.read_text(), full)
+    slews, loads, _ = liberty.values(timing.one("cell_fall"))
+    slew, load = slews[FAST_POINT[0]], loads[FAST_POINT[1]]
+
+    text, names = deck.pin_deck(full, ports, model.inputs, model.outputs, "A", corner, ngspice.model_library(),
+                                netlist_path, [slew], [load], step_ps=1, options=options())
+    values = run(tmp_path / "pin", text, names)
+    # leakage only enters the energy, which this test does not read
+    found, _ = characterise.pin_tables(values, model, "A", corner, [slew], [load], {(0,): 0.0, (1,): 0.0},
+                                       "pin deck")
+
+    for table in ("cell_fall", "fall_transition"):
+        _, _, rows = liberty.values(timing.one(table))
+        built_value = rows[FAST_POINT[0]][FAST_POINT[1]]
+        simulated = found[0][table][0][0]
+        bound = max(DELAY_BOUND_PS * 1e-3, DELAY_BOUND_SHARE * simulated)
+        assert abs(built_value - simulated) <= bound, \
+            f"{table} of {full} at {slew} ns, {load} pF: Liberty {built_value} ns, 1 ps step {simulated} ns"
 
 
 # INTERNAL ENERGY

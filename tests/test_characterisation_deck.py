@@ -109,10 +109,11 @@ def test_each_point_sets_its_ramp_from_the_slew_and_its_load():
 def test_unsettled_window_is_doubled_and_given_up_after_eight_runs():
     lines = point_blocks(xor2_deck()[0])["s0l0"]
     assert in_order(lines, ["let tries = 0", "let unsettled = 1", "while unsettled > 0", "if tries >= 8", "break",
-                            "end", "let win = ramp + settle", "let swin = 1.666667e-11 + settle",
+                            "end", "let win = ramp + settle", "let swin = 1.666667e-11 + side_settle",
                             "alterparam win = $&win", "alterparam swin = $&swin", "reset",
-                            "let stop = 4.01 * win + 2 * swin", "tran 5p $&stop 0 5p", "let unsettled = 0",
-                            "if unsettled > 0", "let settle = 2 * settle", "end", "let tries = tries + 1", "end",
+                            "let stop = 4.01 * win + 2 * swin", "tran $&step $&stop 0 $&step", "let unsettled = 0",
+                            "if unsettled > 0", "let settle = 2 * settle", "let side_settle = 2 * side_settle",
+                            "end", "let tries = tries + 1", "end",
                             "let s0l0_unsettled = unsettled", "let s0l0_tries = tries",
                             "let s0l0_window = win"])
 
@@ -266,4 +267,32 @@ def test_settling_vectors_are_made_before_the_first_transient():
     control = lines.index(".control")
     first_tran = next(number for number, line in enumerate(lines) if line.startswith("tran "))
     # vectors made before any transient live in the const plot, which destroy all keeps
-    assert {"let settle = 2e-10", "let row_need = 2e-10"} <= set(lines[control:first_tran])
+    assert {"let settle = 2e-10", "let side_settle = 2e-10", "let row_need = 2e-10", "let step = 1e-12",
+            "let row_step = 1e-12"} <= set(lines[control:first_tran])
+
+
+def test_time_step_is_a_tenth_of_the_fastest_output_slew_between_1_and_5_ps():
+    lines = point_blocks(xor2_deck()[0])["s1l0"]
+    # each measured output slew of the point may lower the fastest
+    assert in_order(lines, ["let fastest = 1", "if s1l0_t1_x < fastest", "let fastest = s1l0_t1_x", "end",
+                            "if s1l0_t5_x < fastest", "let fastest = s1l0_t5_x", "end",
+                            "let step = fastest / 10", "if step > 5e-12", "let step = 5e-12", "end",
+                            "if step < 1e-12", "let step = 1e-12", "end"])
+
+
+def test_a_load_row_starts_from_the_step_and_settling_of_the_row_before():
+    blocks = point_blocks(xor2_deck()[0])
+    assert in_order(blocks["s0l0"], ["let row_need = need", "let side_settle = settle", "let row_step = step"])
+    assert not any(line == "let row_step = step" for line in blocks["s1l0"])
+    # the load steps by 10, so the settling time is 1.3 x 10 x the row's need
+    assert blocks["s0l1"][3:6] == ["let settle = 13.0000 * row_need", "let side_settle = settle",
+                                   "let step = row_step"]
+
+
+def test_a_step_of_1_ps_holds_every_point_at_1_ps():
+    text, _ = pin_deck(CELL, list(XOR2.ports), XOR2.inputs, XOR2.outputs, "A", CORNER, "models.lib", "xor2.spice",
+                       SLEWS, LOADS, 1)
+    lines = text.splitlines()
+    assert "let step = 1e-12" in lines and "let step = 5e-12" not in lines
+    assert all(line in ("let step = 1e-12", "let step = fastest / 10", "let step = row_step")
+               for line in lines if line.startswith("let step ="))

@@ -8,7 +8,7 @@ from sarto import ROOT
 from sarto.arcs import ArcError
 from sarto.characterisation_deck import Corner, pin_deck
 from sarto.characterise import (CharacterisationError, area, assemble, corners, drive, loads, main, pin_tables,
-                                reference_indices, run_deck)
+                                reference_indices, remove_stale, run_deck)
 from sarto.library import load_cells
 
 CASES = ROOT / "tests" / "cases" / "characterise"
@@ -413,3 +413,22 @@ def test_a_corner_that_the_configuration_lacks_fails_with_its_name(capsys):
     assert status == 1
     error = capsys.readouterr().err
     assert "no corner tt_25C_1v80; its corners are tt_025C_1v80, ss_100C_1v60" in error
+
+
+def test_liberty_of_a_corner_that_the_configuration_lost_is_removed(tmp_path):
+    for name in ("sarto_case__tt_025C_1v80.lib", "sarto_case__tt_25C_1v80.lib", "other__tt_25C_1v80.lib"):
+        (tmp_path / name).write_text("library ()\n")
+    assert remove_stale(tmp_path, "sarto_case", ["tt_025C_1v80", "ss_100C_1v60"]) == ["sarto_case__tt_25C_1v80.lib"]
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["other__tt_25C_1v80.lib",
+                                                               "sarto_case__tt_025C_1v80.lib"]
+
+
+@pytest.mark.parametrize("slews", [["0.01", "0.1", "0.05", "0.2", "0.5"], ["0.01", "0.02", "0.05", "0.1"],
+                                   ["0", "0.02", "0.05", "0.1", "0.2"]],
+                         ids=["falling", "four_points", "zero"])
+def test_a_slew_index_that_does_not_rise_from_above_zero_over_five_points_fails(slews, capsys):
+    with pytest.raises(SystemExit):
+        main(["--config", str(CASES / "config.toml"), "--cells-file", str(CASES / "cells.toml"),
+              "--prefix", "sarto_case__", "--library", "sarto_case", "--lef", "{cell}.lef", "--out", "out",
+              "--run", "run", "xor2_4", "--slews", *slews])
+    assert "--slews needs five or more rising slews above zero" in capsys.readouterr().err
