@@ -38,10 +38,15 @@ pin.
 
 The window of the measured pin is its ramp plus a settling time. The settling time follows
 the previous point of the table (its slowest delay plus three output slews, with a margin of
-30 %), and at the start of each load row it is scaled by the ratio of the loads. When an
-output has not settled to within 1 % of its rail at the end of a window, the settling time is
-doubled and the point runs again, at most eight times. A point that has not settled by then
-stops the characterisation with the deck and point named.
+30 %), and at the start of each load row it is scaled by the ratio of the loads. A side pin's
+window takes the settling time of the row's first point, which has the same fast ramp. When an
+output has not settled to within 1 % of its rail at the end of a window, both settling times
+are doubled and the point runs again, at most eight times. A point that has not settled by
+then stops its deck, and the characterisation, with the deck and point named.
+
+The time step is a tenth of the fastest output slew of the previous point, or of the row's
+first point at the start of a row, and lies between 1 ps and 5 ps. The first point of a deck
+runs at 1 ps.
 
 A further process per cell and corner takes the leakage, from an operating point in every
 input state. Every process runs with one thread (``set num_threads=1``) in a run folder of its
@@ -71,7 +76,7 @@ The Liberty files follow the kit's ``sky130_fd_sc_hd`` libraries.
      - 7 points, evenly spaced in log from 0.0005 pF to 0.0549 pF per unit of drive (0.2196 pF
        for a drive-4 cell, where the kit's xor2_4 ends at 0.2197 pF)
    * - time step
-     - at most 5 ps
+     - a tenth of the fastest output slew of the point before, from 1 ps to 5 ps
    * - internal energy
      - for each output edge, the supply energy over the window, less leakage over the window and
        less half of C V\ :sup:`2` of the load, so rise plus fall is the supply energy less the
@@ -104,8 +109,7 @@ drive-4 cell, 0.0105 pF).
 Accuracy
 --------
 
-The time step is at most 5 ps. Sign-off simulates each table again at grid points and holds it to
-5 % or 2 ps. Our own tests hold three kinds of figure to a second simulation at one point, the
+Sign-off simulates each table again at grid points and holds it to 5 % or 2 ps. Our own tests hold three kinds of figure to a second simulation at one point, the
 middle of the tt tables of xor2_4 on S (slew 0.122474 ns, load 0.0104785 pF), on the arc from A
 to X when B. The figures below are from the Liberty of ``make views`` at commit 7b619f0,
 2026-12-20, and from the decks of ``tests/test_characterisation_accuracy.py`` run on it.
@@ -167,3 +171,61 @@ Limits
   tables are exact for both.
 - Outputs of one cell are loaded alike at every point of the table.
 - A drive-8 cell's load index ends at 0.4392 pF, where the kit's buf_8 goes to 5 pF.
+
+Cost
+----
+
+The table below is from ``make views JOBS=8`` at commit 3365237 (2026-12-20), in CPU seconds of
+ngspice from each run folder's ``report.md``. A pin's deck of a 7 x 7 table runs 49 or 50
+transients, and a leakage deck costs about 1.7 s, nearly all of it loading the models.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - S tt
+     - S ss
+     - T tt
+     - T ss
+   * - tap
+     - 1.7
+     - 1.7
+     - 1.7
+     - 1.7
+   * - tie
+     - 1.7
+     - 1.7
+     - 1.7
+     - 1.7
+   * - inv_4
+     - 5.5
+     - 5.8
+     - 5.0
+     - 5.3
+   * - xor2_4
+     - 39.6
+     - 47.1
+     - 40.0
+     - 44.1
+   * - xnor2_4
+     - 56.9
+     - 64.7
+     - 52.9
+     - 57.4
+   * - library
+     - 3.77 min
+     -
+     - 3.53 min
+     -
+
+The five central cells cost 7.3 CPU minutes on both templates at both corners. The budget is 100
+CPU minutes for all 13 cells. The review of the characteriser timed one pin's deck of stand-ins
+for the cells to come, built from the kit's cells, and scaled them to our netlists; with the
+side windows of W17 the estimate is about 50 to 95 CPU minutes for both libraries, of which a
+4-input XOR is about half, and CPU time rises by about a fifth at CI's eight jobs. The estimate
+holds the budget with little margin, so each cell's figure is to be measured as it lands. Tables
+of 5 x 5 over the same range are the cut in hand: they took 40 % off xnor2_4's pin A, with the
+same agreement against a 1 ps run.
+
+The kit's three cells for hd_ref cost far more than ours for their size, because their RC
+netlists cost four to six times ours per simulated nanosecond (W15 of the design review).

@@ -3,7 +3,7 @@ Design review
 
 The first table holds the findings of the review of the plan (R1 to R9) and the cases of the
 second review (C1 and C2). The next table holds the review of template T (V1 to V15), and the
-last the review of the characteriser (W1 to W15). Each row names the test or run that covers it. A part that is not
+last the review of the characteriser (W1 to W19). Each row names the test or run that covers it. A part that is not
 built yet points at its row in ``signoff/pending``.
 
 .. list-table::
@@ -367,7 +367,7 @@ its pin moves no output, and every simulation takes the sign-off configuration's
 reviewers who had no part in it each hunted one kind of failure (ordinary operation with limits
 and errors; budgets and CI) with the kit and tools on this machine, and stopped at five. Rows W1
 to W4 were found while building it, W5 to W9 by the unit tests written for it, W10 to W14 by the
-first reviewer and W15 on by the second.
+first reviewer and W15 to W19 by the second.
 
 .. list-table::
    :header-rows: 1
@@ -475,3 +475,42 @@ first reviewer and W15 on by the second.
      - minor
      - It fails, naming the corner and the corners there are.
      - ``test_a_corner_that_the_configuration_lacks_fails_with_its_name``.
+   * - W15
+     - The characterisation of the kit's three cells for hd_ref cost 26 to 29 CPU minutes, where
+       the plan's budget gives it 10. The kit's RC netlists cost four to six times ours per
+       simulated nanosecond (xor2_4: 40 devices and 370 resistors, against our 18 and 145).
+     - degrades a result
+     - None yet beyond W17. CI stays within its limits (13 minutes on 8 cores). A committed hd_ref
+       Liberty, characterised again only when its inputs change, was proposed and not taken, so
+       that every CI run still characterises the kit cells.
+     - ``.ci/run``, which prints the time of ``characterise-hd_ref``.
+   * - W16
+     - The hd_ref sign-off failed one arcs item between table points: xor3_4's C to X fall slew at
+       ss, at 1.075 ns and 2.59 fF, read 145.9 ps from the table where ngspice gives 135.4 ps. The
+       table is flat to 0.65 ns and bends before 1.5 ns.
+     - blocks CI
+     - hd_ref takes one more slew point, at 1.0 ns. Our own libraries keep seven points, and
+       sign-off checks their tables at grid points only, so the bend is not checked there.
+     - The hd_ref configuration of ``signoff run``.
+   * - W17
+     - The side windows took the measured pin's settling time, which falls to 20 to 50 ps at the
+       slowest slews while a side pin still moves on the fastest ramp, so those points ran two to
+       five times (558 transients for 490 points on T).
+     - degrades a result
+     - Side windows settle on the time of the load row's first point, which has their ramp, and
+       both settling times double together on a retry.
+     - ``test_a_load_row_starts_from_the_step_and_settling_of_the_row_before``.
+   * - W18
+     - At a fixed 5 ps step a fast, lightly loaded edge spans three to five steps, and 9 of 2,744
+       delays and slews lay outside 0.5 ps or 1 % of a 1 ps run (inv_4's fall slew of 13.9 ps by
+       0.76 ps).
+     - degrades a result
+     - The step is a tenth of the fastest output slew of the point before, between 1 and 5 ps.
+     - ``test_fast_lightly_loaded_point_of_inv_4_matches_the_deck_at_a_1_ps_step``,
+       ``test_time_step_is_a_tenth_of_the_fastest_output_slew_between_1_and_5_ps``.
+   * - W19
+     - S, T and hd_ref are characterised one after another, each ending in a half-empty wave, so
+       CI used about four of its eight cores through 8 minutes of characterisation.
+     - minor
+     - None. It costs wall time only, and CI ends in 13 minutes.
+     - ``.ci/run``.
