@@ -106,13 +106,25 @@ The Verilog ``specify`` block has one path per timing group, with the group's co
 ``cell_fall`` at the fourth slew and the fourth load of the tt tables (0.122474 ns and, for a
 drive-4 cell, 0.0105 pF).
 
+Against the kit
+---------------
+
+The sign-off configuration ``signoff/hd_ref.toml`` runs the same characteriser on the kit's
+``sky130_fd_sc_hd__xor2_4``, ``xnor2_4`` and ``xor3_4``, on their own layout extracted with RC,
+and sign-off compares our tables with the kit's Liberty. The kit cells take our drive-4 index
+with one more slew point at 1.0 ns (W16 of the design review). The median errors per corner, and
+our xor2_4 and xnor2_4 beside the kit's at one slew and load, are in Characterisation against
+the kit.
+
 Accuracy
 --------
 
 Sign-off simulates each table again at grid points and holds it to 5 % or 2 ps. Our own tests hold three kinds of figure to a second simulation at one point, the
 middle of the tt tables of xor2_4 on S (slew 0.122474 ns, load 0.0104785 pF), on the arc from A
-to X when B. The figures below are from the Liberty of ``make views`` at commit 7b619f0,
-2026-12-20, and from the decks of ``tests/test_characterisation_accuracy.py`` run on it.
+to X when B. The figures below are from the Liberty of ``make views`` at commit 3836aa8, 2026-12-20, and from
+the decks of ``tests/test_characterisation_accuracy.py`` run on it. One more test holds the fast,
+lightly loaded corner of the tables to a 1 ps run: inv_4 on S at the third slew and second load,
+where its output falls in 14 ps.
 
 .. list-table::
    :header-rows: 1
@@ -122,31 +134,44 @@ to X when B. The figures below are from the Liberty of ``make views`` at commit 
      - second simulation
      - difference
      - bound
-   * - cell_rise, against our deck at a 1 ps step
-     - 293.490 ps
+   * - xor2_4 cell_rise, against our deck at a 1 ps step
+     - 293.473 ps
      - 293.258 ps
-     - 0.23 ps
+     - 0.22 ps
      - 0.5 ps or 1 %
-   * - rise_transition, against our deck at a 1 ps step
+   * - xor2_4 rise_transition, against our deck at a 1 ps step
      - 67.037 ps
      - 66.892 ps
      - 0.15 ps
      - 0.5 ps or 1 %
-   * - rise_power, against a plain deck of one edge
+   * - inv_4 cell_fall at 0.0531 ns and 1.38 fF, against our deck at a 1 ps step
+     - 23.196 ps
+     - 23.196 ps
+     - 0.00 ps
+     - 0.5 ps or 1 %
+   * - inv_4 fall_transition at the same point
+     - 13.933 ps
+     - 13.933 ps
+     - 0.00 ps
+     - 0.5 ps or 1 %
+   * - xor2_4 rise_power, against a plain deck of one edge
      - 0.05913 pJ
      - 0.05869 pJ
-     - 0.8 %
+     - 0.7 %
      - 5 %
-   * - fall_power, against the same deck
+   * - xor2_4 fall_power, against the same deck
      - 0.01939 pJ
      - 0.01967 pJ
      - 1.4 %
      - 5 %
-   * - leakage when A&B, against a transient held for 10 ms
+   * - xor2_4 leakage when A&B, against a transient held for 10 ms
      - 16.384 pW
      - 16.379 pW
      - 0.03 %
      - 5 %
+
+Before the step followed the output slew, a fixed 5 ps step left this inv_4 fall slew at 14.691
+ps, 0.76 ps from the 1 ps run (W18 of the design review).
 
 The energy and leakage bounds catch a factor of 2, a rise put for a fall and a leakage state put
 for another, and each test asserts that it does at its point. The energy bound is 5 % and not
