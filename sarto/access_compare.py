@@ -10,6 +10,7 @@ from pathlib import Path
 
 from . import ROOT, BuildError
 from .access import AccessError, Count, Grid, Via, count_pins, least, pick_kit_cells, read_macros
+from .rst import list_table
 
 OUR_LIBRARIES = {"S": "sarto_s", "T": "sarto_t"}
 WANTED_ON_T = 4                 # access points per T pin, reported and never enforced
@@ -162,13 +163,6 @@ def command_line(arguments):
     return " ".join(words)
 
 
-def table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        cells = ["\\-" if value is None else str(value) for value in row]
-        lines.append(f"   * - {cells[0]}")
-        lines.extend(f"     - {cell}" for cell in cells[1:])
-    return lines + [""]
 
 
 def render(comparison, command):
@@ -179,14 +173,14 @@ def render(comparison, command):
              "cell of the same name, counted by ``sarto.access`` as ``doc/pin_access.rst`` describes. "
              "Kit cells have the S row height and are counted on the S grid. A dash marks a cell with "
              "no kit cell in the comparison.", ""]
-    lines += table(("cell", "pin", "S", "T", "kit"),
+    lines += list_table(("cell", "pin", "S", "T", "kit"),
                    [(row.cell, row.pin, row.s, row.t, row.kit) for row in comparison.rows])
 
     lines += ["Least count", "-----------", ""]
     least_rows = []
     for label, (value, holders) in comparison.least.items():
         least_rows.append((label, value, ", ".join(f"{cell} {pin}" for cell, pin in holders)))
-    lines += table(("library", "least", "at"), least_rows)
+    lines += list_table(("library", "least", "at"), least_rows)
 
     lines += [f"T pins under {WANTED_ON_T}", "-" * len(f"T pins under {WANTED_ON_T}"), "",
               f"We want at least {WANTED_ON_T} access points on every T pin, and this is a figure "

@@ -10,6 +10,7 @@ from . import BuildError, liberty
 from .access import pick_kit_cells, read_macros, statement, strip_comment, to_nm
 from .access_compare import OUR_LIBRARIES, cells_by_base, compare, shown_path
 from .library import CELLS_FILE, CellTableError, load_cells
+from .rst import list_table
 
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 SLEW_NS = "0.122474"            # fourth slew of our index, as in the specify delays
@@ -446,13 +447,6 @@ def shown_decimal(value, scale):
     return format((value * scale).normalize(), "f")
 
 
-def table(header, rows, title=None):
-    lines = [f".. list-table::{' ' + title if title else ''}", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        cells = ["\\-" if value is None else str(value) for value in row]
-        lines.append(f"   * - {cells[0]}")
-        lines.extend(f"     - {cell}" for cell in cells[1:])
-    return lines + [""]
 
 
 def render(sheet, command):
@@ -502,7 +496,7 @@ def cell_lines(sheet):
                      *(shown(side.corners[corner].leakage.mean, 1e3, 2) for side in sides)))
         rows.append((f"leakage at {label}, range (pW)",
                      *(leakage_range(side.corners[corner].leakage) for side in sides)))
-    lines = table(("figure", *(side.label for side in sides)), rows)
+    lines = list_table(("figure", *(side.label for side in sides)), rows)
 
     note = ("Leakage is the mean over the Liberty's leakage_power states, and its range runs from the "
             "least state to the greatest.")
@@ -542,7 +536,7 @@ def pin_lines(sheet):
                 rows.append((pin, f"{name} at {label} (fF)",
                              *(shown(figure(side, corner, pin, name), 1e3, 2) for side in sides)))
         rows.append((pin, "access points", *(side.access.get(pin) for side in sides)))
-    return table(("pin", "figure", *(side.label for side in sides)), rows)
+    return list_table(("pin", "figure", *(side.label for side in sides)), rows)
 
 
 def matched_arcs(sheet):
@@ -613,7 +607,7 @@ def timing_lines(sheet):
                     found = side.corners[corner].arcs.get(shown_arc)
                     values.append(shown(found[table_name][0], 1e3, 1) if found else None)
             rows.append((figure, *values))
-        lines += table(header, rows, arc.title())
+        lines += list_table(header, rows, arc.title())
     return lines
 
 

@@ -11,6 +11,7 @@ from pathlib import Path
 
 from . import BuildError, liberty
 from .access_compare import shown_path
+from .rst import list_table
 
 LIMIT_PCT = 10.0               # reference check, extracted netlists
 FIGURE = "kit_median_error_{corner}_extracted_pct"
@@ -239,12 +240,6 @@ def side_by_side(libraries, cells, slew, load):
 
 # REPORT
 
-def table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        lines.append(f"   * - {row[0]}")
-        lines.extend(f"     - {value}" for value in row[1:])
-    return lines + [""]
 
 
 def render(run, corners, pending, side, arguments, command):
@@ -266,14 +261,14 @@ def render(run, corners, pending, side, arguments, command):
         rows.append((corner.corner, corner.entries, f"{corner.median_pct:.2f} %",
                      f"over {LIMIT_PCT:g} %" if corner.over else f"within {LIMIT_PCT:g} %",
                      f"{worst.cell} ({worst.median_pct:.1f} %)"))
-    lines += table(("corner", "entries", "median error", "result", "furthest cell"), rows)
+    lines += list_table(("corner", "entries", "median error", "result", "furthest cell"), rows)
 
     lines += ["By cell", "-------", "",
               "The difference is ours less the kit's, over the kit's value, so a negative median difference "
               "means that our tables are faster than the kit's.", ""]
     rows = [(corner.corner, cell.cell, cell.entries, f"{cell.median_pct:.1f} %", f"{cell.difference_pct:+.1f} %")
             for corner in corners for cell in corner.cells]
-    lines += table(("corner", "cell", "entries", "median error", "median difference"), rows)
+    lines += list_table(("corner", "cell", "entries", "median error", "median difference"), rows)
 
     lines += ["Left out", "--------", ""]
     if pending:
@@ -288,7 +283,7 @@ def render(run, corners, pending, side, arguments, command):
               "points where it falls between them. The kit's Liberty is its own, the kit layout column is the "
               "kit cell through our characteriser, and S and T are our own cells.", ""]
     rows = [(cell, TABLES[name], *(f"{value:.1f}" for value in values)) for (cell, name), values in side.items()]
-    lines += table(("cell", "figure (ps)", "kit Liberty", "kit layout", "S", "T"), rows)
+    lines += list_table(("cell", "figure (ps)", "kit Liberty", "kit layout", "S", "T"), rows)
     return "\n".join(lines[:-1]) + "\n"
 
 

@@ -1,14 +1,9 @@
 """The sizing report of one template, as reStructuredText for doc/."""
 
 from . import decks, effort, stages
+from .rst import list_table
 
 
-def table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
 
 
 def ps(seconds):
@@ -58,7 +53,7 @@ def write(study, paths, devices):
               f"(Magic DRC errors between taps: {study['aid_drc']['calibration_inverter']}). "
               "It drives fanouts of 1 to 8 copies of itself, "
               "with its input shaped by a copy at the same fanout.", ""]
-    lines += table(["fanout h", "rise (ps)", "fall (ps)", "mean (ps)"],
+    lines += list_table(["fanout h", "rise (ps)", "fall (ps)", "mean (ps)"],
                    [[row["fanout"], ps(row["rise"]), ps(row["fall"]), ps(row["mean"])]
                     for row in calibration["fanouts"]])
     lines += [f"The straight line through the means gives tau = {ps(calibration['tau'])} ps and "
@@ -89,7 +84,7 @@ def write(study, paths, devices):
                          "-" if value is None else f"{value * 100:.2f}",
                          f"{point['energy'] * 1e15:.1f}", f"{area(point['widths'], cell_devices) / 1000:.2f}",
                          point["drc"]])
-        lines += table(["point", "C_in (fF)", f"gate width on {path.input} (um)", "finger widths (um)",
+        lines += list_table(["point", "C_in (fF)", f"gate width on {path.input} (um)", "finger widths (um)",
                         "rise (ps)", "fall (ps)", "delay (ps)", "sensitivity (%)",
                         "energy per cycle (fJ)", "area, sum of widths (um)", "Magic DRC errors"], rows)
         if crossed is None:
@@ -129,7 +124,7 @@ def write(study, paths, devices):
         rows.append([cell, f"{effort_value:.2f}", f"{best:.2f}", count, f"{stage_effort:.2f}"
                      + ("" if within else " (none within range)"), drawn, f"{drawn_effort:.2f}",
                      "yes" if inside else "no"])
-    lines += table(["cell", "F", "N-hat", "N", "stage effort at N", "stages drawn",
+    lines += list_table(["cell", "F", "N-hat", "N", "stage effort at N", "stages drawn",
                     "stage effort as drawn", "within 2.4 to 6"], rows)
     lines += [("Cells whose drawn stage effort lies outside 2.4 to 6: " + ", ".join(outside) + ".")
               if outside else "Every cell's drawn stage effort lies within 2.4 to 6.", ""]
@@ -152,7 +147,7 @@ def write(study, paths, devices):
     lines += ["Sizing extraction against sign-off extraction", "---------------------------------------------",
               "", f"{compared}'s committed point, simulated on the netlist that ``signoff extract`` writes "
               "(with resistance) after ``make lib``, against the sizing extraction:", ""]
-    lines += table(["netlist", "rise (ps)", "fall (ps)", "delay (ps)"],
+    lines += list_table(["netlist", "rise (ps)", "fall (ps)", "delay (ps)"],
                    [["sizing (Magic, C only)", ps(point["rise"]), ps(point["fall"]), ps(point["delay"])],
                     ["signoff extract", ps(signoff["rise"]), ps(signoff["fall"]), ps(signoff["delay"])]])
     lines += [f"The sign-off netlist is {percent(signoff['delay'] / point['delay'] - 1)} % from the sizing "
@@ -185,7 +180,7 @@ def side_by_side(templates, studies, devices, paths, command):
         rows.append([label] + [f"{studies[name][key]['nfet'] / 1000:g} / {studies[name][key]['pfet'] / 1000:g}"
                                for name in templates])
     lines += ["Calibration", "-----------", ""]
-    lines += table(["figure"] + names, rows)
+    lines += list_table(["figure"] + names, rows)
 
     # COMMITTED POINTS
     lines += ["Committed points", "----------------", ""]
@@ -203,5 +198,5 @@ def side_by_side(templates, studies, devices, paths, command):
         rows.append(["area, sum of widths (um)"] + [f"{area(points[name]['widths'], devices[name][cell]) / 1000:.2f}"
                                                     for name in templates])
         lines += [cell, "~" * len(cell), ""]
-        lines += table(["figure"] + names, rows)
+        lines += list_table(["figure"] + names, rows)
     return "\n".join(lines)
