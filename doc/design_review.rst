@@ -57,14 +57,16 @@ built yet points at its row in ``signoff/pending``.
      - Datasheets written from the sign-off report fail on a clean clone.
      - blocks CI
      - Datasheets are written only from files made before sign-off.
-     - Not built yet (pending ``sarto:views:liberty``). The clean-clone CI run covers it once
-       datasheets exist.
+     - ``tests/test_datasheet.py`` holds every committed datasheet to a render from the
+       committed Liberty and LEF alone, in the clean-clone run of ``.ci/run``.
    * - R7
      - The characterisation budget assumed a 10 to 20 ps step.
      - blocks the mission
      - Accuracy first at a 5 ps step, cost cut by fewer resets and split by pin.
-     - Not built yet (pending ``sarto:views:liberty``). ``.ci/run`` prints wall and CPU minutes
-       of each stage.
+     - ``test_delay_and_slew_match_the_deck_at_a_1_ps_step`` and
+       ``test_fast_lightly_loaded_point_of_inv_4_matches_the_deck_at_a_1_ps_step``; ``.ci/run``
+       prints wall and CPU minutes of each stage, and Characterisation gives the cost by cell
+       (section Cost, and rows W15 to W19 below).
    * - R8
      - A 5 nm width snap makes the LM objective flat to scipy's default step.
      - degrades a result
@@ -182,8 +184,9 @@ Found while building
      - degrades a result
      - xnor2_4 takes xor2_4's XNOR core and a one-finger inverter before the output inverter,
        at 0.92 um more width.
-     - Not covered by a committed run until characterisation (pending
-       ``sarto:views:liberty``).
+     - The committed tt Liberty of S: at 0.122 ns and 28.9 fF the slowest rise and fall delays
+       are 350.7 and 376.9 ps for xnor2_4 and 344.4 and 378.1 ps for xor2_4 (Characterisation
+       against the kit, section Beside S and T).
    * - D1
      - The sizer's input sweep steps by the least finger width, but on S each core device has
        one finger, which the band holds to 0.65 um N. The sweep of xor2_4 and xnor2_4 has four

@@ -8,7 +8,7 @@ Each cell is built from source on every run: the netlist from an Hdl21 module, t
 its stick file by our constraint-graph compactor, then Magic for DRC, GDS, extraction and LEF.
 Our characteriser then runs ngspice on the netlist that `signoff extract` writes for each cell
 and writes Liberty at tt_025C_1v80 and ss_100C_1v60, and the Verilog models take their `specify`
-delays from the tt Liberty (`doc/characterisation.rst`). The finger widths of inv_4, xor2_4 and
+delays from the tt Liberty (the note Characterisation, in `doc/`). The finger widths of inv_4, xor2_4 and
 xnor2_4 come from the sizer, a logical-effort sweep on extracted layout on each template
 (`doc/sizing.rst`). The S and T libraries each hold inv_4, xor2_4, xnor2_4, tie and tap so far.
 
