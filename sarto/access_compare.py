@@ -8,9 +8,9 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT, BuildError
+from . import ROOT
 from .access import AccessError, Count, Grid, Via, count_pins, least, pick_kit_cells, read_macros
-from .rst import list_table
+from .rst import command, list_table
 
 OUR_LIBRARIES = {"S": "sarto_s", "T": "sarto_t"}
 WANTED_ON_T = 4                 # access points per T pin, reported and never enforced
@@ -137,16 +137,16 @@ def shown_path(path):
         return absolute.as_posix()
 
 
-def shown_files(paths):
-    """LEF files, as folder/*.lef where they are every LEF of their folder."""
+def shown_files(paths, suffix="lef"):
+    """Files as folder/*.suffix where they are every such file of their folder."""
     folders = {}
     for path in paths:
         absolute = Path(os.path.abspath(path))
         folders.setdefault(absolute.parent, set()).add(absolute)
     words = []
     for folder, files in sorted(folders.items()):
-        if files == set(folder.glob("*.lef")):
-            words.append(shown_path(folder / "*.lef"))
+        if files == set(folder.glob(f"*.{suffix}")):
+            words.append(shown_path(folder / f"*.{suffix}"))
         else:
             words.extend(sorted(shown_path(path) for path in files))
     return " ".join(words)
@@ -211,21 +211,7 @@ def report(arguments):
 
 
 def main(argv=None):
-    arguments = parser().parse_args(argv)
-    try:
-        text = report(arguments)
-        if arguments.out:
-            try:
-                arguments.out.parent.mkdir(parents=True, exist_ok=True)
-                arguments.out.write_text(text)
-            except OSError as error:
-                raise AccessError(f"{arguments.out}: cannot write report ({error})") from None
-        else:
-            sys.stdout.write(text)
-    except BuildError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return command(argv, parser, lambda arguments: {"report": report(arguments)}, "report", AccessError)
 
 
 if __name__ == "__main__":

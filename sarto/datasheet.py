@@ -1,5 +1,4 @@
 import argparse
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -8,9 +7,9 @@ from pathlib import Path
 
 from . import BuildError, liberty
 from .access import pick_kit_cells, read_macros, statement, strip_comment, to_nm
-from .access_compare import OUR_LIBRARIES, cells_by_base, compare, shown_path
+from .access_compare import OUR_LIBRARIES, cells_by_base, compare, shown_files, shown_path
 from .library import CELLS_FILE, CellTableError, load_cells
-from .rst import list_table
+from .rst import command, list_table
 
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 SLEW_NS = "0.122474"            # fourth slew of our index, as in the specify delays
@@ -613,21 +612,6 @@ def timing_lines(sheet):
 
 # COMMAND LINE
 
-def shown_files(paths, suffix):
-    """Files as folder/*.suffix where they are every such file of their folder."""
-    folders = {}
-    for path in paths:
-        absolute = Path(os.path.abspath(path))
-        folders.setdefault(absolute.parent, set()).add(absolute)
-    words = []
-    for folder, files in sorted(folders.items()):
-        if files == set(folder.glob(f"*.{suffix}")):
-            words.append(shown_path(folder / f"*.{suffix}"))
-        else:
-            words.extend(sorted(shown_path(path) for path in files))
-    return " ".join(words)
-
-
 def command_line(arguments):
     words = ["python -m sarto.datasheet",
              "--s-lib", shown_files(arguments.s_lib, "lib"),
@@ -670,22 +654,7 @@ def datasheets(arguments):
 
 
 def main(argv=None):
-    arguments = parser().parse_args(argv)
-    try:
-        texts = datasheets(arguments)
-        if arguments.out:
-            try:
-                arguments.out.mkdir(parents=True, exist_ok=True)
-                for name, text in texts.items():
-                    (arguments.out / name).write_text(text)
-            except OSError as error:
-                raise DatasheetError(f"{arguments.out}: cannot write datasheets ({error})") from None
-        else:
-            sys.stdout.write("\n".join(texts.values()))
-    except BuildError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return command(argv, parser, datasheets, "datasheets", DatasheetError, folder=True)
 
 
 if __name__ == "__main__":

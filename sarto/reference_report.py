@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import BuildError, liberty
 from .access_compare import shown_path
-from .rst import list_table
+from .rst import command, list_table
 
 LIMIT_PCT = 10.0               # reference check, extracted netlists
 FIGURE = "kit_median_error_{corner}_extracted_pct"
@@ -335,21 +335,7 @@ def report(arguments):
 
 
 def main(argv=None):
-    arguments = parser().parse_args(argv)
-    try:
-        text = report(arguments)
-        if arguments.out:
-            try:
-                arguments.out.parent.mkdir(parents=True, exist_ok=True)
-                arguments.out.write_text(text)
-            except OSError as error:
-                raise ReportError(f"{arguments.out}: cannot write the report ({error.strerror})") from None
-        else:
-            sys.stdout.write(text)
-    except BuildError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return command(argv, parser, lambda arguments: {"report": report(arguments)}, "report", ReportError)
 
 
 if __name__ == "__main__":
