@@ -3,9 +3,6 @@
 PYTHON ?= .venv/bin/python
 JOBS ?= 4
 TEMPLATES := s t
-CELLS_s := tap inv_4 tie xor2_4 xnor2_4
-CELLS_t := tap inv_4 tie xor2_4 xnor2_4
-LIBRARY_VIEWS := cdl lef tlef verilog lib
 
 export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1
@@ -17,17 +14,20 @@ TIMED_EACH = /usr/bin/time -f "time of $@ $$template: %e s wall, %U s user, %S s
 # The same for a part named in the call
 TIMED_AS = /usr/bin/time -f "time of $(1): %e s wall, %U s user, %S s system"
 
+# Every cell of cells/cells.toml is built and characterised on every template; the sign-off
+# configurations list the same cells, which tests/test_cell_lists.py holds.
+
 # Liberty at every corner of the template's sign-off configuration, from the netlists that
 # signoff extract writes, and the Verilog again with specify delays from the tt Liberty
 CHARACTERISE = $(PYTHON) -m sarto.characterise --config signoff/sarto_$*.toml --cells-file cells/cells.toml \
 	--prefix sarto_$*__ --library sarto_$* --lef 'build/$*/lef/{cell}.lef' --out build/$*/lib \
 	--run build/$*/characterise --verilog 'build/$*/verilog/{cell}.v' --template $* --jobs $(JOBS)
 
-# HD_REF: the kit's xor2_4, xnor2_4 and xor3_4 through our characteriser on their extracted
-# layout, at our own index points for their drive. One more slew point at 1 ns, because xor3_4's
-# tables bend between 0.65 and 1.5 ns, where sign-off checks these tables between points.
+# HD_REF: the kit cells of cells/kit_cells.toml (xor2_4, xnor2_4 and xor3_4) through our
+# characteriser on their extracted layout, at our own index points for their drive. One more slew
+# point at 1 ns, because xor3_4's tables bend between 0.65 and 1.5 ns, where sign-off checks these
+# tables between points.
 KIT_HD = $$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
-HD_REF_CELLS := xor2_4 xnor2_4 xor3_4
 HD_REF_SLEWS := 0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.0 1.5
 
 .PHONY: all setup lib layout views access-report datasheets test test-sizer sizing sizing-report sizing-check check signoff clean $(TEMPLATES:%=lib-%) $(TEMPLATES:%=layout-%)
@@ -49,33 +49,26 @@ lib: $(TEMPLATES:%=lib-%)
 layout: $(TEMPLATES:%=layout-%)
 
 $(TEMPLATES:%=layout-%): layout-%: $(SETUP)
-	$(TIMED) $(PYTHON) -m sarto.build --template $* --jobs $(JOBS) $(CELLS_$*)
+	$(TIMED) $(PYTHON) -m sarto.build --template $* --jobs $(JOBS)
 
 $(TEMPLATES:%=lib-%): lib-%: layout-%
-	$(call TIMED_AS,characterise-$*) $(CHARACTERISE) $(CELLS_$*)
+	$(call TIMED_AS,characterise-$*) $(CHARACTERISE)
 
 # HD_REF: Liberty of the kit cells, and the characterisation report from the last sign-off run
 lib-hd_ref: $(SETUP)
 	$(call TIMED_AS,characterise-hd_ref) $(PYTHON) -m sarto.characterise --config signoff/hd_ref.toml \
 	  --cells-file cells/kit_cells.toml --prefix sky130_fd_sc_hd__ --library hd_ref \
 	  --lef $(KIT_HD)/lef/sky130_fd_sc_hd.lef --out build/hd_ref/lib --run build/hd_ref/characterise \
-	  --slews $(HD_REF_SLEWS) --jobs $(JOBS) $(HD_REF_CELLS)
+	  --slews $(HD_REF_SLEWS) --jobs $(JOBS)
 
 hd_ref-report: $(SETUP)
 	$(PYTHON) -m sarto.reference_report --signoff build/signoff/hd_ref --hd-ref-lib build/hd_ref/lib \
 	  --kit-lib $(KIT_HD)/lib --s-lib build/s/lib --t-lib build/t/lib --out doc/characterisation_report.rst
 
-# Copy the built views over the committed ones; sign-off holds them equal.
-# Only a template on a site of its own has a tlef.
+# Copy the built views over the committed ones, with the build record; sign-off holds them
+# equal. Nothing is copied unless every template's build holds every cell, clean in Magic's DRC.
 views: lib
-	for template in $(TEMPLATES); do \
-	  for view in $(LIBRARY_VIEWS); do \
-	    [ -d build/$$template/$$view ] && [ -n "$$(ls build/$$template/$$view)" ] || continue; \
-	    mkdir -p lib/sarto_$$template/$$view; \
-	    rm -f lib/sarto_$$template/$$view/*; \
-	    cp build/$$template/$$view/* lib/sarto_$$template/$$view/; \
-	  done; \
-	done
+	$(PYTHON) -m sarto.views --template $(TEMPLATES)
 	$(MAKE) access-report
 	$(MAKE) datasheets
 
@@ -138,12 +131,10 @@ signoff: lib
 	$(call TIMED_AS,signoff-hd_ref) signoff run signoff/hd_ref.toml || status=1; \
 	exit $$status
 
-# make check keeps going past a failed part, so one run shows every verdict.
-ifeq ($(MAKECMDGOALS),check)
-MAKEFLAGS += --keep-going
-endif
-
-check: test sizing-check signoff
+# Every part whose inputs exist runs, whatever the ones before gave, and a summary of the parts
+# and of each configuration's SIGNOFF line comes last.
+check: $(SETUP)
+	MAKE="$(MAKE)" PYTHON="$(PYTHON)" JOBS="$(JOBS)" TEMPLATES="$(TEMPLATES)" tools/check.sh
 
 clean:
 	rm -rf build

@@ -308,6 +308,7 @@ def extract(config, names):
 def characterise(arguments):
     start = time.monotonic()
     models = load_cells(arguments.cells_file)
+    arguments.cells = arguments.cells or list(models)
     unknown = [name for name in arguments.cells if name not in models]
     if unknown:
         raise CharacterisationError(f"{arguments.cells_file}: no cell {', '.join(unknown)}")
@@ -408,7 +409,7 @@ def main(argv=None):
     parser.add_argument("--step-ps", type=float, default=STEP_PS, help=f"largest time step (default {STEP_PS})")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--source", default="sarto.characterise", help="generator named in the files")
-    parser.add_argument("cells", nargs="+")
+    parser.add_argument("cells", nargs="*", help="cells to characterise (default: every cell of the cells file)")
     arguments = parser.parse_args(argv)
     if arguments.verilog and not arguments.template:
         parser.error("--verilog needs --template")
