@@ -27,6 +27,8 @@ the tap and the inverter aid, the template, ``tech/sky130_rules.toml``, ``cells/
 ``cells/cells.toml`` and the sources of the compactor, the drawing, Magic and ngspice runs and the
 sizer. ``make sizing-check`` compares them before it simulates anything and fails with the names of
 the files that changed, because a record made from other inputs says nothing of today's layouts.
+An input that is missing from the tree is named as missing and not as changed. It is restored from
+the repository, and a sweep would only rewrite the committed sizes around the gap.
 
 Two inverters
 -------------

@@ -262,6 +262,9 @@ def start(template_name, folder, pool):
 def sweep(template_name, jobs, command):
     folder = ROOT / "build" / template_name / "sizing"
     inputs = input_digests(template_name)
+    missing = missing_inputs(inputs)
+    if missing:
+        raise SizerError(inputs_named(missing, "missing"))
     unit, most = unit_widths(template_table.load(template_name))
     paths = effort.load_paths()
 
@@ -328,18 +331,29 @@ def input_files(template_name):
 
 
 def input_digests(template_name):
-    """sha256 of each input; a missing file reads as "missing", so it differs from any record."""
+    """sha256 of each input; None for a missing file."""
     digests = {}
     for name in input_files(template_name):
         try:
             digests[name] = hashlib.sha256((ROOT / name).read_bytes()).hexdigest()
         except FileNotFoundError:
-            digests[name] = "missing"
+            digests[name] = None
     return digests
 
 
+def missing_inputs(current):
+    return sorted(name for name, digest in current.items() if digest is None)
+
+
 def changed_inputs(recorded, current):
-    return sorted(name for name in set(recorded) | set(current) if recorded.get(name) != current.get(name))
+    """Inputs that are present and differ from the record, or that only one side lists."""
+    missing = set(missing_inputs(current))
+    return sorted(name for name in set(recorded) | set(current)
+                  if name not in missing and recorded.get(name) != current.get(name))
+
+
+def inputs_named(names, state):
+    return f"input{'s' if len(names) > 1 else ''} {', '.join(names)} {'are' if len(names) > 1 else 'is'} {state}"
 
 
 def toml_key(key):
@@ -510,11 +524,13 @@ def read_record(template_name):
     path = record_path(template_name)
     shown = path.relative_to(ROOT).as_posix()
     try:
-        table = tomllib.loads(path.read_text())
+        table = tomllib.loads(path.read_text(encoding="utf-8"))
     except FileNotFoundError:
-        raise SizerError(f"{shown}: not found; run make sizing") from None
-    except tomllib.TOMLDecodeError as error:
+        raise SizerError(f"{shown}: not found") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SizerError(f"{shown}: not valid TOML ({error})") from None
+    except OSError as error:
+        raise SizerError(f"{shown}: cannot be read ({error.strerror})") from None
     reader = RecordReader(shown)
 
     study = {key: reader.get(table, key, "the record", "text")
@@ -596,7 +612,15 @@ def committed_point(study, cell):
 def check_inputs(template_name, study):
     """Fail before any simulation when the record was made from other inputs or other widths."""
     shown = record_path(template_name).relative_to(ROOT).as_posix()
-    changed = changed_inputs(study["inputs"], input_digests(template_name))
+    current = input_digests(template_name)
+    missing, changed = missing_inputs(current), changed_inputs(study["inputs"], current)
+
+    # A missing file is restored, never swept around, so only a change alone asks for make sizing.
+    if missing and changed:
+        raise SizerError(f"{shown}: {inputs_named(missing, 'missing')}, and {', '.join(changed)} changed "
+                         "since the record was made")
+    if missing:
+        raise SizerError(f"{shown}: {inputs_named(missing, 'missing')}")
     if changed:
         raise SizerError(f"{shown} was made from other inputs ({', '.join(changed)} changed); run make sizing")
     for cell in SIZED_CELLS:

@@ -92,15 +92,58 @@ def copy_inputs(tmp_path, template="s"):
     return record
 
 
+def add_line(path):
+    with path.open("a") as stream:
+        stream.write("\n# one line more\n")
+
+
 def test_check_of_a_record_from_other_inputs_names_them(tmp_path, monkeypatch):
     monkeypatch.setattr(sizer, "ROOT", tmp_path)
     write_raw(tmp_path, copy_inputs(tmp_path))
-    with (tmp_path / "tech" / "templates" / "s.toml").open("a") as stream:
-        stream.write("\n# one line more\n")
-    (tmp_path / "sarto" / "decks.py").unlink()
-    with pytest.raises(SizerError, match=r"sizes/s/sizing.toml was made from other inputs "
-                                         r"\(sarto/decks.py, tech/templates/s.toml changed\); run make sizing"):
+    add_line(tmp_path / "tech" / "templates" / "s.toml")
+    add_line(tmp_path / "sarto" / "decks.py")
+    with pytest.raises(SizerError, match=r"^sizes/s/sizing.toml was made from other inputs "
+                                         r"\(sarto/decks.py, tech/templates/s.toml changed\); run make sizing$"):
         sizer.check("s", 1)
+
+
+def test_check_of_a_missing_input_names_it_missing_and_not_changed(tmp_path, monkeypatch):
+    monkeypatch.setattr(sizer, "ROOT", tmp_path)
+    write_raw(tmp_path, copy_inputs(tmp_path))
+    (tmp_path / "tech" / "templates" / "s.toml").unlink()
+    with pytest.raises(SizerError, match=r"^sizes/s/sizing.toml: input tech/templates/s.toml is missing$"):
+        sizer.check("s", 1)
+    (tmp_path / "cells" / "xor2_4.stick").unlink()
+    with pytest.raises(SizerError, match=r"^sizes/s/sizing.toml: inputs cells/xor2_4.stick, "
+                                         r"tech/templates/s.toml are missing$"):
+        sizer.check("s", 1)
+
+
+def test_check_of_a_missing_and_a_changed_input_names_both_kinds(tmp_path, monkeypatch):
+    monkeypatch.setattr(sizer, "ROOT", tmp_path)
+    write_raw(tmp_path, copy_inputs(tmp_path))
+    add_line(tmp_path / "tech" / "templates" / "s.toml")
+    (tmp_path / "sarto" / "decks.py").unlink()
+    with pytest.raises(SizerError, match=r"^sizes/s/sizing.toml: input sarto/decks.py is missing, and "
+                                         r"tech/templates/s.toml changed since the record was made$"):
+        sizer.check("s", 1)
+
+
+def test_check_command_of_a_missing_stick_fails_naming_it(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(sizer, "ROOT", tmp_path)
+    write_raw(tmp_path, copy_inputs(tmp_path))
+    (tmp_path / "cells" / "xnor2_4.stick").unlink()
+    assert sizer.main(["check", "--template", "s", "--jobs", "1"]) == 1
+    assert capsys.readouterr().err == "sarto.sizer: sizes/s/sizing.toml: input cells/xnor2_4.stick is missing\n"
+
+
+def test_sweep_with_a_missing_input_fails_before_it_builds(tmp_path, monkeypatch):
+    monkeypatch.setattr(sizer, "ROOT", tmp_path)
+    copy_inputs(tmp_path)
+    (tmp_path / "cells" / "paths.toml").unlink()
+    with pytest.raises(SizerError, match=r"^input cells/paths.toml is missing$"):
+        sizer.sweep("s", 1, "make sizing")
+    assert not (tmp_path / "build").exists()
 
 
 def test_check_of_a_sizes_file_off_the_committed_point_fails(tmp_path, monkeypatch):
@@ -165,10 +208,34 @@ def test_garbled_record_fails(tmp_path, monkeypatch):
         sizer.read_record("s")
 
 
+def test_record_that_is_not_text_fails(tmp_path, monkeypatch):
+    folder = tmp_path / "sizes" / "s"
+    folder.mkdir(parents=True)
+    (folder / "sizing.toml").write_bytes(b"template = \"s\"\n\xff\xfe\n")
+    monkeypatch.setattr(sizer, "ROOT", tmp_path)
+    with pytest.raises(SizerError, match="sizes/s/sizing.toml: not valid TOML"):
+        sizer.read_record("s")
+
+
 def test_missing_record_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(sizer, "ROOT", tmp_path)
-    with pytest.raises(SizerError, match="sizes/s/sizing.toml: not found; run make sizing"):
+    with pytest.raises(SizerError, match="^sizes/s/sizing.toml: not found$"):
         sizer.read_record("s")
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "sizes/s/sizing.toml: not found"),
+    ("[calibration]\ntau = = 27\n", "sizes/s/sizing.toml: not valid TOML"),
+])
+def test_check_command_of_a_missing_or_garbled_record_fails_naming_it(tmp_path, monkeypatch, capsys,
+                                                                      text, message):
+    monkeypatch.setattr(sizer, "ROOT", tmp_path)
+    copy_inputs(tmp_path)
+    if text is not None:
+        (tmp_path / "sizes" / "s").mkdir(parents=True)
+        (tmp_path / "sizes" / "s" / "sizing.toml").write_text(text)
+    assert sizer.main(["check", "--template", "s", "--jobs", "1"]) == 1
+    assert capsys.readouterr().err.startswith(f"sarto.sizer: {message}")
 
 
 def test_record_with_a_negative_delay_fails(tmp_path, monkeypatch):
