@@ -430,6 +430,20 @@ def test_committed_side_by_side_report_is_the_one_the_records_give():
     assert sizer.comparison_path(["s", "t"]).read_text() == text
 
 
+def test_side_by_side_report_names_each_record_with_the_date_of_its_sweep(tmp_path, monkeypatch):
+    dates = {"s": "2027-01-04 08:15 UTC", "t": "2027-01-05 17:40 UTC"}
+    for template, date in dates.items():
+        record = raw_record(template)
+        record["date"] = date
+        write_raw(tmp_path, record, template)
+    monkeypatch.setattr(sizer, "ROOT", tmp_path)
+    text = sizer.compare(["s", "t"], "make sizing")
+    for template, date in dates.items():
+        versions = raw_record(template)["versions"]
+        assert (f"- ``sizes/{template}/sizing.toml``, swept on {date} with {versions['ngspice']} "
+                f"and Magic {versions['magic']}\n") in text
+
+
 def test_side_by_side_area_is_the_sum_of_every_finger():
     text = sizer.compare(["s", "t"], "make sizing")
     s_widths = sizes.load_nm("s", "inv_4")
