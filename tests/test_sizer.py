@@ -217,6 +217,13 @@ def test_record_that_is_not_text_fails(tmp_path, monkeypatch):
         sizer.read_record("s")
 
 
+def test_record_that_cannot_be_read_fails(tmp_path, monkeypatch):
+    (tmp_path / "sizes" / "s" / "sizing.toml").mkdir(parents=True)
+    monkeypatch.setattr(sizer, "ROOT", tmp_path)
+    with pytest.raises(SizerError, match="^sizes/s/sizing.toml: cannot be read"):
+        sizer.read_record("s")
+
+
 def test_missing_record_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(sizer, "ROOT", tmp_path)
     with pytest.raises(SizerError, match="^sizes/s/sizing.toml: not found$"):
