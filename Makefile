@@ -76,7 +76,8 @@ views: lib
 access-report: $(SETUP)
 	$(PYTHON) -m sarto.access_compare --s-lef lib/sarto_s/lef/*.lef --t-lef lib/sarto_t/lef/*.lef \
 	  --kit-lef $$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef \
-	  --kit-cells sky130_fd_sc_hd__xor2_4 sky130_fd_sc_hd__xnor2_4 --out doc/pin_access_s_t.rst
+	  --kit-cells sky130_fd_sc_hd__xor2_4 sky130_fd_sc_hd__xnor2_4 \
+	  --s-build lib/sarto_s/build.toml --t-build lib/sarto_t/build.toml --out doc/pin_access_s_t.rst
 
 # One datasheet per cell, S beside T and the kit, from the committed Liberty and LEF.
 datasheets: $(SETUP)

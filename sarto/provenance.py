@@ -1,6 +1,8 @@
 import datetime
 import shutil
 import subprocess
+import tomllib
+from pathlib import Path
 
 from . import ROOT
 
@@ -38,3 +40,19 @@ def describe(stamp):
         return f"on {stamp['date']}, in a tree outside git"
     changes = ", with uncommitted changes" if stamp["uncommitted_changes"] else ""
     return f"on {stamp['date']} from commit {stamp['commit']}{changes}"
+
+
+def read_build_record(path, error):
+    """The date and tree of the build that a committed record (lib/sarto_<template>/build.toml)
+    names; raises error when the record is missing or garbled."""
+    try:
+        record = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise error(f"{path}: no build record") from None
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as failure:
+        raise error(f"{path}: garbled build record ({failure})") from None
+    kinds = {"date": str, "commit": str, "uncommitted_changes": bool}
+    wrong = [key for key, kind in kinds.items() if not isinstance(record.get(key), kind)]
+    if wrong:
+        raise error(f"{path}: garbled build record (no {', '.join(wrong)})")
+    return {key: record[key] for key in kinds}

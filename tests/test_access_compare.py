@@ -7,12 +7,19 @@ import pytest
 from sarto import kit_file
 from sarto.access import Grid, Via, access_points, read_lef
 from sarto.access_compare import compare, parser, render, report
+from sarto.provenance import read_build_record
 from sarto.rules import load as load_rules
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases" / "access_compare"
 ACCESS_CASES = REPO / "tests" / "cases" / "access"
 REPORT = REPO / "doc" / "pin_access_s_t.rst"
+BUILDS = ["--s-build", CASES / "build_s.toml", "--t-build", CASES / "build_t.toml"]
+
+
+def builds():
+    return {label: (f"{label}.toml", read_build_record(CASES / f"build_{label.lower()}.toml", LookupError))
+            for label in ("S", "T")}
 
 
 def kit_lef():
@@ -35,6 +42,8 @@ def committed_arguments():
         "--t-lef", *map(str, sorted(REPO.glob("lib/sarto_t/lef/*.lef"))),
         "--kit-lef", str(kit_lef()),
         "--kit-cells", "sky130_fd_sc_hd__xor2_4", "sky130_fd_sc_hd__xnor2_4",
+        "--s-build", str(REPO / "lib" / "sarto_s" / "build.toml"),
+        "--t-build", str(REPO / "lib" / "sarto_t" / "build.toml"),
         "--out", str(REPORT)])
 
 
@@ -45,14 +54,14 @@ def test_t_pin_with_three_points_is_listed_and_one_with_four_is_not():
                          CASES / "kit.lef", ["kitlib__p", "kitlib__q"])
     assert [(row.cell, row.pin, row.t) for row in comparison.rows] == [("p", "A", 4), ("q", "A", 3)]
 
-    lines = render(comparison, "the test").splitlines()
+    lines = render(comparison, "the test", builds()).splitlines()
     listed = [line for line in lines if line.startswith("- ")]
     assert listed == ["- q A, 3 points"]
 
 
 def test_report_says_so_when_no_t_pin_is_under_four():
     comparison = compare(cases("sarto_s__p"), cases("sarto_t__p"), CASES / "kit.lef", ["kitlib__p"])
-    text = render(comparison, "the test")
+    text = render(comparison, "the test", builds())
 
     assert comparison.under_on_t == []
     assert not any(line.startswith("- ") for line in text.splitlines())
@@ -95,12 +104,37 @@ def test_bad_input_fails_naming_the_file_or_cell_and_writes_nothing(tmp_path, s_
 
     out = tmp_path / "report.rst"
     result = run("--s-lef", *paths(s_lef), "--t-lef", *paths(t_lef), "--kit-lef", CASES / "kit.lef",
-                 "--kit-cells", *kit_cells, "--out", out)
+                 "--kit-cells", *kit_cells, *BUILDS, "--out", out)
 
     assert result.returncode != 0
     assert result.stderr.startswith("error: ")
     assert message in result.stderr
     assert not out.exists()
+
+
+@pytest.mark.parametrize("record, message", [
+    ("build_absent.toml", "build_absent.toml: no build record"),
+    ("build_no_date.toml", "build_no_date.toml: garbled build record (no date)"),
+    ("sarto_s__p.lef", "sarto_s__p.lef: garbled build record"),
+], ids=["missing record", "record without a date", "record that is not TOML"])
+def test_missing_or_garbled_build_record_fails_naming_it(tmp_path, record, message):
+    out = tmp_path / "report.rst"
+    result = run("--s-lef", CASES / "sarto_s__p.lef", "--t-lef", CASES / "sarto_t__p.lef", "--kit-lef",
+                 CASES / "kit.lef", "--kit-cells", "kitlib__p", "--s-build", CASES / "build_s.toml",
+                 "--t-build", CASES / record, "--out", out)
+
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not out.exists()
+
+
+def test_report_names_the_build_of_each_library_with_its_date_and_commit():
+    comparison = compare(cases("sarto_s__p"), cases("sarto_t__p"), CASES / "kit.lef", ["kitlib__p"])
+    text = render(comparison, "the test", builds())
+
+    assert ("Our LEF is that of the S build on 2026-01-02 03:04 UTC from commit 0123456789ab (``S.toml``) "
+            "and the T build on 2026-01-02 05:06 UTC from commit 0123456789ab, with uncommitted changes "
+            "(``T.toml``).") in text
 
 
 # COMMITTED REPORT
