@@ -9,6 +9,17 @@ TEMPLATE_DIR = ROOT / "tech" / "templates"
 BANDS = ("n", "p", "nwell", "nsdm", "psdm", "hvtp", "npc", "pwell")
 TAP_BANDS = ("psdm", "nsdm", "ptap", "ntap")
 SLOT_BANDS = ("n", "mid", "p")
+TOP_BANDS = ("nwell", "psdm", "hvtp")        # pass the row edge on the VPWR side
+BOTTOM_BANDS = ("nsdm", "pwell")             # pass the row edge on the VGND side
+
+# A well or implant may pass its rail's edge by at most 0.19 um, which is how far the kit's hd
+# cells reach. The row beyond is mirrored, and its tap starts the implant of the other type
+# 0.19 um from the shared rail on both templates, so a longer reach would lay nsdm over psdm.
+EDGE_REACH = 190
+
+
+def um(value):
+    return f"{value / 1000:g}"
 
 
 class Template:
@@ -61,6 +72,8 @@ class Template:
         if self.height % self.track_pitch:
             raise BuildError(f"{where}: height is not a whole number of tracks")
         self._check_slots(where)
+        self._check_bands(where)
+        self._check_taps(where)
         for band in ("n", "p"):
             low, high = self.bands[band]
             if high - low < 420:
@@ -81,6 +94,96 @@ class Template:
         for track in self.slots["mid"]:
             if not low < self.track_y(track) < high:
                 raise BuildError(f"{where}: slots.mid track {track} lies outside the npc band")
+
+    def _check_bands(self, where):
+        """N band, npc and P band rise inside the row; wells and implants cover their own band,
+        keep clear of the other, and pass the row edge only on their rail's side."""
+        bands, height = self.bands, self.height
+        n, npc, p = bands["n"], bands["npc"], bands["p"]
+
+        def refuse(key, text):
+            raise BuildError(f"{where}: bands.{key} {text}")
+
+        # diffusions and the gate-contact rows
+        if n[0] < 0:
+            refuse("n", f"starts at {um(n[0])}, below the VGND rail")
+        if n[1] > npc[0]:
+            refuse("n", f"ends at {um(n[1])}, above the start of bands.npc at {um(npc[0])}")
+        if npc[1] > p[0]:
+            refuse("npc", f"ends at {um(npc[1])}, above the start of bands.p at {um(p[0])}")
+        if p[1] > height:
+            refuse("p", f"ends at {um(p[1])}, above the VPWR rail at height = {um(height)}")
+
+        # wells and implants over their own band
+        for key, band in (("nsdm", "n"), ("pwell", "n"), ("psdm", "p"), ("nwell", "p"), ("hvtp", "p")):
+            low, high = bands[key]
+            if low > bands[band][0] or high < bands[band][1]:
+                refuse(key, f"[{um(low)}, {um(high)}] does not cover bands.{band} "
+                            f"[{um(bands[band][0])}, {um(bands[band][1])}]")
+
+        # and clear of the other
+        for key in TOP_BANDS:
+            if bands[key][0] <= n[1]:
+                refuse(key, f"starts at {um(bands[key][0])}, not above the end of bands.n at {um(n[1])}")
+        for key in BOTTOM_BANDS:
+            if bands[key][1] >= p[0]:
+                refuse(key, f"ends at {um(bands[key][1])}, not below the start of bands.p at {um(p[0])}")
+        if bands["nsdm"][1] > bands["psdm"][0]:
+            refuse("nsdm", f"ends at {um(bands['nsdm'][1])}, above the start of bands.psdm "
+                           f"at {um(bands['psdm'][0])}")
+
+        # row edges
+        for key in TOP_BANDS:
+            high = bands[key][1]
+            if high < height:
+                refuse(key, f"ends at {um(high)}, short of the VPWR rail at height = {um(height)}, "
+                            f"so it breaks between abutted rows")
+            if high > height + EDGE_REACH:
+                refuse(key, f"ends at {um(high)}, more than {um(EDGE_REACH)} past the VPWR rail "
+                            f"at height = {um(height)}")
+        for key in BOTTOM_BANDS:
+            low = bands[key][0]
+            if low < -EDGE_REACH:
+                refuse(key, f"starts at {um(low)}, more than {um(EDGE_REACH)} past the VGND rail")
+
+        # pwell is drawn only to carry the VNB label, so it need not reach the rail
+        if bands["nsdm"][0] > 0:
+            refuse("nsdm", f"starts at {um(bands['nsdm'][0])}, short of the VGND rail, "
+                           f"so it breaks between abutted rows")
+
+    def _check_taps(self, where):
+        """Tap diffusions lie inside their own implants, the substrate tap below the well tap, all
+        inside the row and clear of the logic implants that the mirrored rows pass across the rails."""
+        psdm, nsdm, ptap, ntap = (self.tap_bands[key] for key in TAP_BANDS)
+        height = self.height
+
+        def refuse(key, text):
+            raise BuildError(f"{where}: tap.{key} {text}")
+
+        for key in TAP_BANDS:
+            low, high = self.tap_bands[key]
+            if low < 0 or high > height:
+                refuse(key, f"[{um(low)}, {um(high)}] leaves the row, 0 to height = {um(height)}")
+        if ptap[1] >= ntap[0]:
+            refuse("ptap", f"ends at {um(ptap[1])}, not below the start of tap.ntap at {um(ntap[0])}")
+        if psdm[1] > nsdm[0]:
+            refuse("psdm", f"ends at {um(psdm[1])}, above the start of tap.nsdm at {um(nsdm[0])}")
+        for key, implant in (("ptap", "psdm"), ("ntap", "nsdm")):
+            low, high = self.tap_bands[key]
+            outer = self.tap_bands[implant]
+            if low < outer[0] or high > outer[1]:
+                refuse(key, f"[{um(low)}, {um(high)}] lies outside tap.{implant} "
+                            f"[{um(outer[0])}, {um(outer[1])}]")
+
+        # the mirrored row's nsdm and psdm reach this far across the rails
+        below = -self.bands["nsdm"][0]
+        above = 2 * height - self.bands["psdm"][1]
+        if psdm[0] < below:
+            refuse("psdm", f"starts at {um(psdm[0])}, under the nsdm that the row below passes "
+                           f"across the VGND rail, up to {um(below)}")
+        if nsdm[1] > above:
+            refuse("nsdm", f"ends at {um(nsdm[1])}, over the psdm that the row above passes "
+                           f"across the VPWR rail, down to {um(above)}")
 
     @staticmethod
     def _own_site(value, where):
