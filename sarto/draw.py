@@ -62,10 +62,34 @@ def bridges(pieces, spacing):
             if subtract(rect, [other for name, other in pieces if name == net])]
 
 
+def check_pins(stick, ports):
+    """Every signal port has a pin line, and every pin line is on a signal port.
+
+    The supply ports take their labels on the rails and wells, so they have no pin lines."""
+    signals = [port for port in ports if port not in PORT_CLASS]
+    for pin in stick.pins:
+        if pin.net in PORT_CLASS:
+            raise BuildError(f"{stick.where(pin.line)}: pin {pin.net} is a supply port, which is "
+                             f"labelled on its rail or well and takes no pin line")
+        if pin.net not in signals:
+            raise BuildError(f"{stick.where(pin.line)}: pin {pin.net} is not a port of {stick.cell} "
+                             f"(its signal ports are {', '.join(signals) or 'none'})")
+    named = {pin.net for pin in stick.pins}
+    for port in signals:
+        if port not in named:
+            raise BuildError(f"{stick.path}: port {port} has no pin line")
+
+
 def draw(stick, template, rules, sizes, drop=(), ports=None):
     """Compact a stick on a template and return the cell's drawn layout.
 
     ports is (ports, inputs, outputs) for a cell outside cells/cells.toml."""
+    if ports is None:
+        cell = load_cell(stick.cell)
+        ports = (cell.ports, cell.inputs, cell.outputs)
+    ports, inputs, outputs = ports
+    check_pins(stick, ports)
+
     compactor, column_x, width = compact(stick, template, rules, sizes, drop)
     height = template.height
     layers = {name: [] for name in ORDER}
@@ -143,10 +167,6 @@ def draw(stick, template, rules, sizes, drop=(), ports=None):
     final["pwell"] = layers["pwell"]
 
     # labels
-    if ports is None:
-        cell = load_cell(stick.cell)
-        ports = (cell.ports, cell.inputs, cell.outputs)
-    ports, inputs, outputs = ports
     labels = []
     pin_rects = {}
     for pin in stick.pins:
@@ -168,8 +188,6 @@ def draw(stick, template, rules, sizes, drop=(), ports=None):
             extra = " abutment" if layer == "metal1" else ""
             labels.append((layer, rect, port, number, PORT_CLASS[port] + extra))
             continue
-        if port not in pin_rects:
-            raise BuildError(f"{stick.path}: port {port} has no pin line")
         direction = "input" if port in inputs else "output"
         labels.append(("locali", pin_rects[port], port, number, f"signal {direction}"))
 

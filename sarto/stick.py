@@ -189,7 +189,13 @@ def _check(stick, sizes):
             if first > last:
                 raise BuildError(f"{stick.where(wire.line)}: {wire.start} lies right of {wire.end}")
 
+    # one pin line per net
+    pin_lines = {}
     for pin in stick.pins:
+        if pin.net in pin_lines:
+            raise BuildError(f"{stick.where(pin.line)}: pin {pin.net} is given twice, first on "
+                             f"line {pin_lines[pin.net]}")
+        pin_lines[pin.net] = pin.line
         if pin.column is not None:
             stick.column_index(pin.column, pin.line)
 
