@@ -142,3 +142,26 @@ track of S are held apart in x, or stop the build where they would cross.
    * - p
      - 4, 5, 6, 6, 6, 6
      - 8, 9, 10, 11, 12, 13
+
+Checks on load
+--------------
+
+The loader refuses a template whose bands do not fit together, and the message names the file
+and the key. A row must meet these rules:
+
+- The N band, the npc band and the P band rise in that order between the rails.
+- nsdm and pwell cover the N band, and psdm, nwell and hvtp cover the P band. nwell, psdm and
+  hvtp start above the N band, nsdm and pwell end below the P band, and nsdm ends at or below
+  psdm.
+- nwell, psdm and hvtp reach the VPWR rail and nsdm reaches the VGND rail, because the abutting
+  row is mirrored there and its bands must meet ours. pwell carries only the VNB label and need
+  not reach the rail.
+- A band passes its own rail by at most 0.19 um, as the kit's cells do. The tap of the mirrored
+  row starts its implant of the other type 0.19 um from the shared rail, so a longer reach would
+  lay nsdm over psdm. The tap bands are held clear of the implants that pass the rails.
+- Each tap diffusion lies inside its own tap implant, the substrate tap below the well tap, and
+  the tap's psdm ends at or below its nsdm, all between the rails.
+
+The stick parser refuses a net with two pin lines, and the layout step refuses a pin line on a
+net that is not a signal port and a signal port without a pin line. Supply ports take their
+labels on the rails and wells and have no pin lines.
