@@ -68,6 +68,11 @@ signoff_part() {
     run_part "$name" timed "$name" signoff run "signoff/$config.toml"
     local verdict
     verdict=$(grep '^SIGNOFF ' "$LOGS/$name.log" | tail -n 1)
+    if [[ -z $verdict ]]; then
+        # a run with no verdict has not been judged, whatever its exit status
+        part_states[${#part_states[@]}-1]="failed: no SIGNOFF line"
+        failed=true
+    fi
     signoff_lines+=("$config: ${verdict:-no SIGNOFF line}")
 }
 
