@@ -2,9 +2,10 @@ Design review
 =============
 
 The first table holds the findings of the review of the plan (R1 to R9) and the cases of the
-second review (C1 and C2). The next table holds the review of template T (V1 to V15), and the
-last the review of the characteriser (W1 to W19). Each row names the test or run that covers it. A part that is not
-built yet points at its row in ``signoff/pending``.
+second review (C1 and C2). The next tables hold the review of template T (V1 to V15), the
+review of the characteriser (W1 to W19) and what a failed build leaves (X1 to X12). Each row
+names the test or run that covers it. A part that is not built yet points at its row in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -517,3 +518,120 @@ first reviewer and W15 to W19 by the second.
      - minor
      - None. It costs wall time only, and CI ends in 13 minutes.
      - ``.ci/run``.
+
+What a failed build leaves
+--------------------------
+
+A build that failed, or that only looked good, used to leave views that later steps took for
+good ones. Rows X1 to X9 are the cases that a run as a new user found on the landed tree, each
+with the test that reproduces it. X10 to X12 were found while repairing them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 30
+
+   * - case
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - X1
+     - A garbled stick line stopped ``make lib-s`` after the .mag files of the cells before it,
+       and every other view and ``build.md`` of the previous build stayed, so sign-off judged the
+       previous stick. A build of some cells rewrote ``build.md`` while the other views stayed.
+     - blocks a requirement
+     - The build writes into ``build/<template>.partial/`` and puts every view in place only when
+       every cell is built. A failure clears the template's views, its Liberty and its report, and
+       keeps the run in ``build/<template>.failed/``.
+     - ``test_a_garbled_stick_line_stops_make_lib_and_leaves_no_view_of_the_template``,
+       ``test_a_build_of_some_cells_leaves_only_their_views_and_make_views_refuses_it``.
+   * - X2
+     - Magic's DRC count was only a warning, and ``make views`` copied a template with DRC errors
+       over ``lib/``.
+     - blocks a requirement
+     - The build ends non-zero naming each such cell and its first error, with every view of the
+       run in place. ``make views`` (``sarto.views``) copies nothing unless the build record shows
+       every cell of the cell table with no DRC error and every corner's Liberty is there.
+     - ``test_magic_drc_errors_stop_make_naming_the_cell_and_its_first_error``,
+       ``test_make_views_copies_a_complete_clean_build_with_its_record_and_nothing_else``.
+   * - X3
+     - A pin line on a net that is not a port was dropped from the LEF and .mag without a word.
+     - degrades a result
+     - The pins are held against the cell's signal ports before compaction. A pin on a net that
+       is not a port, on a supply or given twice stops with the stick line, and a port without a
+       pin line names the stick file and the port.
+     - ``tests/test_stick_pins.py``.
+   * - X4
+     - The template loader never held its numbers against each other: an N band over the P band
+       and a row of 27.2 um built cells.
+     - degrades a result
+     - The loader refuses bands out of order, wells and implants that do not cover their band or
+       reach the band of the other type, wells and implants that stop short of their rail or
+       pass it by more than 0.19 um, and tap bands out of place (the note Row templates, Checks
+       on load).
+     - ``tests/test_template_bands.py``: a case just past each of 38 rules and one at it.
+   * - X5
+     - The cell lists lived in the Makefile, so a cell added to ``cells/cells.toml`` built
+       nothing and said nothing.
+     - degrades a result
+     - ``cells/cells.toml`` drives the build, the characterisation and ``make views``, and
+       ``cells/kit_cells.toml`` drives hd_ref. Both sign-off configurations list the same cells in
+       the same order.
+     - ``test_each_signoff_configuration_lists_every_cell_of_the_cell_table``,
+       ``test_a_cell_added_to_the_cell_table_is_built_and_a_missing_source_named``.
+   * - X6
+     - With ``t.toml`` missing, ``make check`` ran no test and neither sign-off, though S had
+       built.
+     - blocks CI
+     - ``tools/check.sh`` runs every part in order, skips only a sign-off whose build failed (and
+       says so), ends non-zero when any part failed or was not run, and prints a summary of the
+       parts and each SIGNOFF line last. A sign-off run that prints no SIGNOFF line fails.
+     - ``tests/test_check_script.py`` with stand-ins for make, Python and signoff, and
+       ``test_a_missing_template_stops_make_lib_naming_the_file``.
+   * - X7
+     - With ``t.toml`` missing, ``make sizing-check`` said that the template had changed and asked
+       for ``make sizing``, which would rewrite the committed sizes.
+     - degrades a result
+     - A missing input is named as missing, apart from changed ones, and without asking for a
+       sweep. A sweep with a missing input does not start.
+     - ``tests/test_sizer.py``, the cases of missing and changed inputs.
+   * - X8
+     - ``doc/sizing_s_t.rst``, ``doc/pin_access_s_t.rst`` and ``build.md`` named no run, and the
+       README's ``make sizing`` row named a run that started after the S record.
+     - minor
+     - ``build.md`` and the build record give the date, the commit and whether the tree had
+       changes. ``make views`` commits the record as ``lib/sarto_<template>/build.toml``, and the
+       access comparison names the S and T records it was made from. The sizing comparison names
+       each sizing record with the date of its sweep, and the README names the records.
+     - ``test_build_report_and_record_name_the_run_that_made_them``,
+       ``test_report_names_the_build_of_each_library_with_its_date_and_commit``,
+       ``tests/test_provenance.py``, and the sizing comparison's test of record dates.
+   * - X9
+     - A user of ``lib/sarto_t/`` was not told which tech LEF and site LEF to read with the cells,
+       or in which order.
+     - minor
+     - ``lib/README.md`` gives the folders and the OpenROAD read order of S and of T.
+     - ``tests/test_lib_readme.py`` runs the README's Tcl in OpenROAD on S and on T and catches the
+       wrong orders.
+   * - X10
+     - Once the build stops on DRC errors, the contact_to_gate fault's build fails, and sign-off
+       counts a failed fault build as no catch.
+     - blocks CI
+     - The fault is given as a command (``make layout``) that must print Magic's licon.11 error,
+       as sign-off's help asks for a fault that the build itself refuses. Sign-off's DRC is no
+       longer planted with this fault, but it still judges every built cell.
+     - The contact_to_gate fault of ``signoff run`` on S and on T.
+   * - X11
+     - Every cell LEF that Magic writes carries ``NOWIREEXTENSIONATPIN``, obsolete in LEF 5.6 and
+       later, so OpenROAD prints one ODB-0220 warning per cell.
+     - minor
+     - None. The kit's own cell LEF has the same line, and OpenROAD ignores it. ``lib/README.md``
+       says so.
+     - ``tests/test_lib_readme.py`` lets exactly that warning through.
+   * - X12
+     - The committed pwell of S starts 0.105 um above the VGND rail, because it is drawn only to
+       carry the VNB label, so a rule that every p-type band must reach its rail would refuse it.
+     - minor
+     - Only nsdm must reach the bottom rail. pwell must cover the N band and stay clear of the P
+       band.
+     - ``tests/test_template_bands.py``.

@@ -202,8 +202,8 @@ From ``make sizing`` on template S (``doc/sizing_s.rst``):
 Findings on T
 -------------
 
-From ``make sizing`` on template T (``doc/sizing_t.rst``, run of 2026-12-20 05:42 UTC), set
-beside S in ``doc/sizing_s_t.rst``:
+From the T record ``sizes/t/sizing.toml`` (``doc/sizing_t.rst``, swept on 2026-12-20 11:58 UTC),
+set beside S in ``doc/sizing_s_t.rst``:
 
 - The calibration inverter on T gives tau = 35.8 ps against 27.6 ps on S, and an FO4 delay of
   168 ps against 132 ps. Its poly runs from the N finger at the bottom of the cell to the P

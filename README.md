@@ -11,6 +11,8 @@ and writes Liberty at tt_025C_1v80 and ss_100C_1v60, and the Verilog models take
 delays from the tt Liberty (the note Characterisation, in `doc/`). The finger widths of inv_4, xor2_4 and
 xnor2_4 come from the sizer, a logical-effort sweep on extracted layout on each template
 (`doc/sizing.rst`). The S and T libraries each hold inv_4, xor2_4, xnor2_4, tie and tap so far.
+`cells/cells.toml` is the one list of cells: every cell in it is built, characterised and copied
+on both templates, and a test holds the sign-off configurations' cell lists equal to it.
 
 ## Commands
 
@@ -18,15 +20,34 @@ xnor2_4 come from the sizer, a logical-effort sweep on extracted layout on each 
 | --- | --- |
 | `make` | sets up the venvs on a fresh machine, then builds and characterises the libraries into `build/` |
 | `make layout` | builds the layout, CDL, LEF and Verilog without timing |
-| `make check` | the same set-up, then the tests, `make sizing-check`, the build and `signoff run` on each configuration |
-| `make views` | copies the built LEF, CDL, Liberty, Verilog and T's site LEF over the committed ones in `lib/`, and writes `doc/pin_access_s_t.rst` and the datasheets in `doc/datasheets/` |
+| `make check` | the same set-up, then in this order: the build and characterisation of S and of T, the tests, `make sizing-check`, `signoff run` on S and on T, hd_ref's characterisation and its `signoff run`; a summary of every part comes last |
+| `make views` | copies the built LEF, CDL, Liberty, Verilog, T's site LEF and the build record over the committed ones in `lib/`, and writes `doc/pin_access_s_t.rst` and the datasheets in `doc/datasheets/` |
 | `make lib-hd_ref` | characterises the kit's xor2_4, xnor2_4 and xor3_4 on their extracted layout with our characteriser; `make signoff` runs it before the hd_ref configuration |
 | `make hd_ref-report` | writes `doc/characterisation_report.rst` from the last sign-off run of hd_ref |
-| `make sizing` | the sizer's calibration and sweep on S and on T: rewrites `sizes/`, each record, `doc/sizing_<template>.rst` and the side-by-side `doc/sizing_s_t.rst`, then the views (the sweeps took S 29 s of wall time and 1.5 CPU minutes, T 63 s and 3.6 CPU minutes, with `JOBS=7`, run of 2026-12-20 09:53 UTC) |
+| `make sizing` | the sizer's calibration and sweep on S and on T: rewrites `sizes/`, each record, `doc/sizing_<template>.rst` and the side-by-side `doc/sizing_s_t.rst`, then the views (the sweeps that made the committed records, `sizes/s/sizing.toml` of 2026-12-20 11:57 UTC and `sizes/t/sizing.toml` of 11:58 UTC, took S 18 s of wall time and 1.2 CPU minutes, T 45 s and 3.8 CPU minutes, with `JOBS=8`) |
 | `make sizing-report` | renders the three sizing reports again from the committed records, without a sweep |
 | `make sizing-check` | simulates each committed sizing point again; part of `make check` |
 
 CI runs `.ci/run`, which calls `make check`, prints `signoff/pending` and the time of each stage.
+
+## When a build fails
+
+A build leaves either every view of its cells, made by that run, or no view at all.
+
+| what happens | what the user sees |
+| --- | --- |
+| a stick, template, size or cell-table error, or a crash | the build stops with the file and line, `build/<template>/` is left with no views, no Liberty and no report, and the failed run is kept in `build/<template>.failed/`, which no later step reads |
+| Magic finds a DRC error in any cell | every view of the run is in place and `build/<template>/report/build.md` gives the counts, but `make` ends non-zero, naming each such cell and its first error |
+| a build of some cells only (`python -m sarto.build --template s tap inv_4`) | the template's folder holds those cells alone |
+| `make views` after any of these | nothing is copied: it names the missing record, the cells the build lacks, each cell with DRC errors, or each missing Liberty file |
+| a part of `make check` fails | the rest still run, except a sign-off whose build failed; the last lines list each part as ok, failed or not run, and each configuration's SIGNOFF line, and `make` ends non-zero |
+
+Each build writes `build/<template>/report/build.toml`, the record of the run (date, commit and
+whether the tree had uncommitted changes, cells and DRC counts), and `make views` commits it as
+`lib/sarto_<template>/build.toml`. `doc/pin_access_s_t.rst` names the builds that it was made
+from, and `doc/sizing_s_t.rst` names the sizing records. A template whose bands overlap, leave
+the row or sit out of order, a pin line on a net that is not a port, and a port without a pin
+line stop the build with the file and key or line.
 
 ## Sign-off
 
@@ -57,8 +78,9 @@ package named in the specification was replaced.
 | `cells/` | one Hdl21 module and one stick file per cell, `cells.toml` (ports, functions and any drive that the name lacks), `kit_cells.toml` (the same for the kit cells of hd_ref), `paths.toml` (critical paths for the sizer) and `aids/` (the sizer's inverter stick) |
 | `tech/` | the rule table, the templates and the script that reads the S numbers off the kit's GDS |
 | `sizes/` | finger widths per template and cell, generated by `make sizing` except tie and tap, and the sizer's record `sizing.toml` |
-| `lib/sarto_s/`, `lib/sarto_t/` | committed views: CDL, LEF, Liberty (`lib/`, one file per corner) and Verilog, and T's site LEF in `lib/sarto_t/tlef/` |
+| `lib/sarto_s/`, `lib/sarto_t/` | committed views: CDL, LEF, Liberty (`lib/`, one file per corner) and Verilog, T's site LEF in `lib/sarto_t/tlef/`, and the record of the build that made them; `lib/README.md` gives the order in which OpenROAD reads them |
 | `benches/` | sign-off benches |
+| `tools/` | `setup.sh` (venvs and packages) and `check.sh` (the parts of `make check` and their summary) |
 | `signoff/` | configurations, the locked limits copies and `pending` |
 | `tests/` | pytest tests, `cases/` (our inputs), `fixtures/` (files from elsewhere), `faults/` (planted bugs) |
 | `doc/` | the stick format, templates, pin access, the XOR cells, the sizing method and report, characterisation and its report against the kit, the datasheets, and the design review |

@@ -12,6 +12,11 @@ must not be edited by hand.
 | `sarto_s/verilog/`, `sarto_t/verilog/` | one Verilog model per cell, with `specify` delays from the tt Liberty and power pins under `USE_POWER_PINS` |
 | `sarto_s/cdl/`, `sarto_t/cdl/` | the CDL netlist of each cell, the schematic side of LVS |
 
+Beside the folders, `build.toml` is the record of the build that made the views: its date, the
+commit it was built from and whether the tree had uncommitted changes, its cells and their Magic
+DRC counts. `make views` copies nothing unless that build holds every cell of
+`cells/cells.toml` with no DRC error and Liberty at every corner.
+
 ## Reading the libraries in OpenROAD
 
 Neither library defines layers. The cell LEFs and T's site LEF use the layers of the kit's tech
