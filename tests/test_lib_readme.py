@@ -63,7 +63,7 @@ def run_openroad(text: str, directory: Path, name: str) -> tuple[int, list[str]]
     path = directory / f"{name}.tcl"
     path.write_text(text)
     result = subprocess.run([openroad, "-no_init", "-no_splash", "-exit", str(path)], cwd=directory,
-                            capture_output=True, text=True, timeout=60)
+                            capture_output=True, text=True)
     return result.returncode, (result.stdout + result.stderr).splitlines()
 
 

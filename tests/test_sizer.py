@@ -92,47 +92,47 @@ def copy_inputs(tmp_path, template="s"):
     return record
 
 
+@pytest.fixture
+def copied(tmp_path, monkeypatch):
+    """A copy of the sweep's inputs with a record of their digests, where the sizer looks."""
+    monkeypatch.setattr(sizer, "ROOT", tmp_path)
+    write_raw(tmp_path, copy_inputs(tmp_path))
+    return tmp_path
+
+
 def add_line(path):
     with path.open("a") as stream:
         stream.write("\n# one line more\n")
 
 
-def test_check_of_a_record_from_other_inputs_names_them(tmp_path, monkeypatch):
-    monkeypatch.setattr(sizer, "ROOT", tmp_path)
-    write_raw(tmp_path, copy_inputs(tmp_path))
-    add_line(tmp_path / "tech" / "templates" / "s.toml")
-    add_line(tmp_path / "sarto" / "decks.py")
+def test_check_of_a_record_from_other_inputs_names_them(copied):
+    add_line(copied / "tech" / "templates" / "s.toml")
+    add_line(copied / "sarto" / "decks.py")
     with pytest.raises(SizerError, match=r"^sizes/s/sizing.toml was made from other inputs "
                                          r"\(sarto/decks.py, tech/templates/s.toml changed\); run make sizing$"):
         sizer.check("s", 1)
 
 
-def test_check_of_a_missing_input_names_it_missing_and_not_changed(tmp_path, monkeypatch):
-    monkeypatch.setattr(sizer, "ROOT", tmp_path)
-    write_raw(tmp_path, copy_inputs(tmp_path))
-    (tmp_path / "tech" / "templates" / "s.toml").unlink()
+def test_check_of_a_missing_input_names_it_missing_and_not_changed(copied):
+    (copied / "tech" / "templates" / "s.toml").unlink()
     with pytest.raises(SizerError, match=r"^sizes/s/sizing.toml: input tech/templates/s.toml is missing$"):
         sizer.check("s", 1)
-    (tmp_path / "cells" / "xor2_4.stick").unlink()
+    (copied / "cells" / "xor2_4.stick").unlink()
     with pytest.raises(SizerError, match=r"^sizes/s/sizing.toml: inputs cells/xor2_4.stick, "
                                          r"tech/templates/s.toml are missing$"):
         sizer.check("s", 1)
 
 
-def test_check_of_a_missing_and_a_changed_input_names_both_kinds(tmp_path, monkeypatch):
-    monkeypatch.setattr(sizer, "ROOT", tmp_path)
-    write_raw(tmp_path, copy_inputs(tmp_path))
-    add_line(tmp_path / "tech" / "templates" / "s.toml")
-    (tmp_path / "sarto" / "decks.py").unlink()
+def test_check_of_a_missing_and_a_changed_input_names_both_kinds(copied):
+    add_line(copied / "tech" / "templates" / "s.toml")
+    (copied / "sarto" / "decks.py").unlink()
     with pytest.raises(SizerError, match=r"^sizes/s/sizing.toml: input sarto/decks.py is missing, and "
                                          r"tech/templates/s.toml changed since the record was made$"):
         sizer.check("s", 1)
 
 
-def test_check_command_of_a_missing_stick_fails_naming_it(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(sizer, "ROOT", tmp_path)
-    write_raw(tmp_path, copy_inputs(tmp_path))
-    (tmp_path / "cells" / "xnor2_4.stick").unlink()
+def test_check_command_of_a_missing_stick_fails_naming_it(copied, capsys):
+    (copied / "cells" / "xnor2_4.stick").unlink()
     assert sizer.main(["check", "--template", "s", "--jobs", "1"]) == 1
     assert capsys.readouterr().err == "sarto.sizer: sizes/s/sizing.toml: input cells/xnor2_4.stick is missing\n"
 
