@@ -19,3 +19,14 @@ def kit_file(relative, what, error=BuildError):
     if not path.is_file():
         raise error(f"{path}: {what} not found")
     return path
+
+
+def read_text(path, what, error):
+    """The text of an input file; raises error naming the file, as "PATH: WHAT not found" or
+    "PATH: cannot read the WHAT (reason)"."""
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise error(f"{path}: {what} not found") from None
+    except (OSError, UnicodeDecodeError) as failure:
+        raise error(f"{path}: cannot read the {what} ({failure})") from None

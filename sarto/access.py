@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-from . import BuildError
+from . import BuildError, read_text
 from . import rules as rule_table
 from . import template as row_template
 
@@ -141,12 +141,7 @@ class Reader:
 
     def __init__(self, path):
         self.path = Path(path)
-        try:
-            text = self.path.read_text()
-        except FileNotFoundError:
-            raise AccessError(f"{self.path}: LEF file not found") from None
-        except (OSError, UnicodeDecodeError) as error:
-            raise AccessError(f"{self.path}: cannot read LEF ({error})") from None
+        text = read_text(self.path, "LEF file", AccessError)
         self.lines = text.splitlines()
         self.number = 0
 

@@ -2,7 +2,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT
+from . import ROOT, read_text
 from .library import cell_name
 
 BUILD = ROOT / "build"
@@ -48,12 +48,7 @@ def layout_fingers(path):
     Raises ColumnOrderError for a missing file, a device line it cannot read, a model that
     belongs to neither row, or two fingers of one row at the same x."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise ColumnOrderError(f"{path}: extracted layout not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise ColumnOrderError(f"{path}: cannot read the extracted layout ({error})") from None
+    text = read_text(path, "extracted layout", ColumnOrderError)
 
     rows = {row: [] for row in ROWS}
     for number, line in enumerate(text.splitlines(), start=1):

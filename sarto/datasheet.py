@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-from . import BuildError, liberty
+from . import BuildError, liberty, read_text
 from .access import pick_kit_cells, read_macros, statement, strip_comment, to_nm
 from .access_compare import OUR_LIBRARIES, cells_by_base, compare, shown_files, shown_path
 from .library import CELLS_FILE, CellTableError, load_cells
@@ -41,12 +41,7 @@ class Liberty:
 
 def read_liberty(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise DatasheetError(f"{path}: Liberty file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"{path}: cannot read Liberty ({error})") from None
+    text = read_text(path, "Liberty file", DatasheetError)
     try:
         top = liberty.read(text)
     except liberty.LibertyError as error:
