@@ -30,9 +30,11 @@ CHARACTERISE = $(PYTHON) -m sarto.characterise --config signoff/sarto_$*.toml --
 KIT_HD = $$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
 HD_REF_SLEWS := 0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.0 1.5
 
-.PHONY: all setup lib layout views access-report datasheets test test-sizer sizing sizing-report sizing-check check signoff clean $(TEMPLATES:%=lib-%) $(TEMPLATES:%=layout-%)
+BLOCKS := $(TEMPLATES:%=block-%)
 
-all: lib
+.PHONY: all setup lib block $(BLOCKS) layout views access-report datasheets test test-sizer sizing sizing-report sizing-check check signoff clean $(TEMPLATES:%=lib-%) $(TEMPLATES:%=layout-%)
+
+all: lib block
 
 .PHONY: lib-hd_ref hd_ref-report
 
@@ -64,6 +66,57 @@ lib-hd_ref: $(SETUP)
 hd_ref-report: $(SETUP)
 	$(PYTHON) -m sarto.reference_report --signoff build/signoff/hd_ref --hd-ref-lib build/hd_ref/lib \
 	  --kit-lib $(KIT_HD)/lib --s-lib build/s/lib --t-lib build/t/lib --out doc/characterisation_report.rst
+
+# BLOCK
+# The syndrome generator of the (72,64) code on the row cells of one template: Yosys maps it and
+# proves the netlist equal to the model, OpenROAD places and routes it, and KLayout streams the
+# GDS with the cells' own GDS merged in. Each template has its own run folder in build/block/,
+# emptied first, so that a failed run leaves no database or GDS of an earlier one.
+BLOCK_TOP := syndrome
+BLOCK_RTL := block/syndrome/syndrome.v
+BLOCK_MODEL := block/syndrome/syndrome_model.v
+BLOCK_INCLUDE := block/syndrome
+BLOCK_UTILISATION := 70
+BLOCK_SEED := 42
+BLOCK_ROUTE_ITERATIONS := 64
+# Taps at most 14 um apart, inside sign-off's 15 um from any cell to a tap
+BLOCK_TAP_DISTANCE := 14
+KIT_TECH_LEF = $(KIT_HD)/techlef/sky130_fd_sc_hd__nom.tlef
+KIT_TRACKS = $$PDK_ROOT/sky130A/libs.tech/openlane/sky130_fd_sc_hd/tracks.info
+# The site, its LEF and the met1 rail width of each template (tech/templates/<template>.toml)
+SITE_s := unithd
+SITE_t := sarto_t
+SITE_LEF_s :=
+SITE_LEF_t := build/t/tlef/sarto_t.tlef
+RAIL_WIDTH_s := 0.48
+RAIL_WIDTH_t := 0.48
+
+block: $(BLOCKS)
+
+$(BLOCKS): block-%: $(SETUP)
+	rm -rf build/block/$*
+	mkdir -p build/block/$*
+	$(call TIMED_AS,synthesis-$*) env TMPDIR=/tmp BLOCK_TOP=$(BLOCK_TOP) BLOCK_RTL="$(BLOCK_RTL)" \
+	  BLOCK_INCLUDE=$(BLOCK_INCLUDE) LIBERTY=build/$*/lib/sarto_$*__tt_025C_1v80.lib \
+	  CELL_XOR2=sarto_$*__xor2_4 CELL_XNOR2=sarto_$*__xnor2_4 CELL_INV=sarto_$*__inv_4 \
+	  CELL_TIE=sarto_$*__tie BLOCK_NETLIST=build/block/$*/synth.v \
+	  yosys -q -l build/block/$*/synth.log -c block/synth.tcl
+	$(call TIMED_AS,proof-$*) env TMPDIR=/tmp BLOCK_TOP=$(BLOCK_TOP) BLOCK_NETLIST=build/block/$*/synth.v \
+	  CELL_MODELS="$$(ls build/$*/verilog/*.v)" MODEL_TOP=$(BLOCK_TOP)_model BLOCK_MODEL="$(BLOCK_MODEL)" \
+	  BLOCK_INCLUDE=$(BLOCK_INCLUDE) yosys -q -w 'Replacing floating point parameter' -l build/block/$*/proof.log -c block/equiv.tcl
+	$(call TIMED_AS,placement-$*) env BLOCK_TOP=$(BLOCK_TOP) BLOCK_NETLIST=build/block/$*/synth.v \
+	  BLOCK_RUN=build/block/$* TECH_LEF=$(KIT_TECH_LEF) CELL_LEFS="$(SITE_LEF_$*) $$(ls build/$*/lef/*.lef)" \
+	  LIBERTY=build/$*/lib/sarto_$*__tt_025C_1v80.lib SITE=$(SITE_$*) TAP_CELL=sarto_$*__tap \
+	  FILL_CELLS=sarto_$*__tap RAIL_WIDTH=$(RAIL_WIDTH_$*) UTILISATION=$(BLOCK_UTILISATION) \
+	  TAP_DISTANCE=$(BLOCK_TAP_DISTANCE) TRACKS=$(KIT_TRACKS) \
+	  openroad -exit -no_init -threads 1 -log build/block/$*/place.log block/place.tcl > /dev/null
+	$(call TIMED_AS,routing-$*) env BLOCK_RUN=build/block/$* SEED=$(BLOCK_SEED) \
+	  ROUTE_ITERATIONS=$(BLOCK_ROUTE_ITERATIONS) \
+	  openroad -exit -no_init -threads 1 -log build/block/$*/route.log block/route.tcl > /dev/null
+	$(call TIMED_AS,gds-$*) $$PYTHON_EXE block/stream.py --def build/block/$*/final.def --top $(BLOCK_TOP) \
+	  --tech-lef $(KIT_TECH_LEF) --lef $(SITE_LEF_$*) build/$*/lef/*.lef --gds build/$*/gds/*.gds \
+	  --map block/sky130_def.map --out build/block/$*/final.gds
+	$(PYTHON) -m sarto.block.router_log build/block/$*/route.log
 
 # Copy the built views over the committed ones, with the build record; sign-off holds them
 # equal. Nothing is copied unless every template's build holds every cell, clean in Magic's DRC.

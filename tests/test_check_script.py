@@ -60,11 +60,12 @@ def test_every_part_passing_ends_zero_with_a_summary_of_parts_and_verdicts_last(
 
     assert result.returncode == 0
     assert [line.split()[:2] for line in summary(result.stdout)] == [
-        ["lib-s", "ok"], ["lib-t", "ok"], ["test", "ok"], ["sizing-check", "ok"],
+        ["lib-s", "ok"], ["lib-t", "ok"], ["block-s", "ok"], ["block-t", "ok"], ["test", "ok"],
+        ["sizing-check", "ok"],
         ["signoff-sarto_s", "ok"], ["signoff-sarto_t", "ok"], ["lib-hd_ref", "ok"], ["signoff-hd_ref", "ok"],
         ["sarto_s:", "SIGNOFF"], ["sarto_t:", "SIGNOFF"], ["hd_ref:", "SIGNOFF"]]
     assert summary(result.stdout)[-1] == "hd_ref: SIGNOFF OPEN hd_ref: all that failed is pending"
-    assert len(calls) == 8
+    assert len(calls) == 10
 
 
 def test_a_failed_template_build_still_runs_the_tests_and_the_other_sign_off_and_ends_non_zero(tmp_path):
@@ -73,6 +74,8 @@ def test_a_failed_template_build_still_runs_the_tests_and_the_other_sign_off_and
     assert result.returncode != 0
     states = {line.split()[0]: " ".join(line.split()[1:]) for line in summary(result.stdout)}
     assert states["lib-s"] == "ok" and states["lib-t"] == "failed"
+    assert states["block-s"] == "ok"
+    assert states["block-t"].startswith("not run: lib-t did not pass")
     assert states["test"] == "ok" and states["sizing-check"] == "ok"
     assert states["signoff-sarto_s"] == "ok"
     assert states["signoff-sarto_t"].startswith("not run: lib-t did not pass")
@@ -80,6 +83,16 @@ def test_a_failed_template_build_still_runs_the_tests_and_the_other_sign_off_and
     assert states["signoff-hd_ref"] == "ok"
     assert not any(call.startswith("signoff run signoff/sarto_t.toml") for call in calls)
     assert any(call.startswith("signoff run signoff/sarto_s.toml") for call in calls)
+
+
+def test_a_failed_block_is_named_and_its_library_is_still_judged(tmp_path):
+    result, calls = check(tmp_path, fail="block-t")
+
+    assert result.returncode != 0
+    states = {line.split()[0]: " ".join(line.split()[1:]) for line in summary(result.stdout)}
+    assert states["block-t"] == "failed" and states["block-s"] == "ok"
+    assert states["signoff-sarto_t"] == "ok"
+    assert any(call.startswith("signoff run signoff/sarto_t.toml") for call in calls)
 
 
 def test_failed_tests_and_a_failed_sign_off_are_named_and_the_run_goes_on(tmp_path):

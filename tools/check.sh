@@ -80,6 +80,13 @@ signoff_part() {
 for template in $TEMPLATES; do
     run_part "lib-$template" "$MAKE" -o .venv/.sarto-setup "lib-$template" JOBS="$JOBS" PYTHON="$PYTHON"
 done
+for template in $TEMPLATES; do
+    if [[ $(state_of "lib-$template") == ok ]]; then
+        run_part "block-$template" "$MAKE" -o .venv/.sarto-setup "block-$template" PYTHON="$PYTHON"
+    else
+        not_run "block-$template" "lib-$template did not pass, so there are no cells to place"
+    fi
+done
 run_part test timed test "$PYTHON" -m pytest -q tests
 run_part sizing-check "$MAKE" -o .venv/.sarto-setup sizing-check JOBS="$JOBS" PYTHON="$PYTHON"
 for template in $TEMPLATES; do

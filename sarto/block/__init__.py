@@ -1,0 +1,1 @@
+"""The routed block: readers of the flow's logs."""
