@@ -3,7 +3,8 @@ Design review
 
 The first table holds the findings of the review of the plan (R1 to R9) and the cases of the
 second review (C1 and C2). The next tables hold the review of template T (V1 to V15), the
-review of the characteriser (W1 to W19) and what a failed build leaves (X1 to X12). Each row
+review of the characteriser (W1 to W19), what a failed build leaves (X1 to X12) and the block of
+the central cells (Y1 to Y10). Each row
 names the test or run that covers it. A part that is not built yet points at its row in
 ``signoff/pending``.
 
@@ -635,3 +636,91 @@ with the test that reproduces it. X10 to X12 were found while repairing them.
      - Only nsdm must reach the bottom rail. pwell must cover the N band and stay clear of the P
        band.
      - ``tests/test_template_bands.py``.
+
+Block of the central cells
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 30
+
+   * - case
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - Y1
+     - ``abc -liberty`` on our Liberty stops in ABC's mapper (Yosys reports status B), because
+       the library has no buffer and no AND2, NAND2, OR2 or NOR2, as ABC's library reader warns.
+       The plan's proof block counts on this step.
+     - blocks a requirement
+     - ABC reduces the logic to Yosys's own XOR, XNOR and NOT gates, and ``block/cells_map.v``
+       maps them onto the template's cells. The run stops when any other cell remains. The proof
+       block will meet the same limit for any logic left after its instances.
+     - ``test_the_block_maps_onto_the_four_row_cells_of_t_and_nothing_else``,
+       ``test_logic_that_needs_a_cell_the_library_lacks_stops_the_synthesis``.
+   * - Y2
+     - A flat ABC run folded each inverted output into a copy of the last XOR of its tree, so
+       inv_4 went unused and the block could not use every row cell.
+     - blocks a requirement
+     - The parity trees are a module that ABC maps on its own, and the design is flattened
+       after mapping, so each inverted output keeps its inverter.
+     - ``test_each_inverted_output_is_driven_by_an_inverter_from_its_syndrome_bit``, and the
+       routed check's use of inv_4.
+   * - Y3
+     - Gaps between placed cells split the nwell and hvtp into islands. The T block at 70 % had
+       51 nwell.2a, 10 nwell.4, 4 nwell.1 and 26 LU.3 errors in Magic, 53 nwell.2a, 8 nwell.1 and
+       16 hvtp errors in KLayout, and LVS found pfet bodies on seven well nets apart from VPWR.
+     - blocks a requirement
+     - Every gap is filled with the tap cell, one site wide, until the fill cell is built
+       (pending ``sarto:cell:fill``).
+     - The routed check of ``signoff run`` on S and T.
+   * - Y4
+     - ``place_pins -random_seed`` is obsolete in this OpenROAD, which then skips pin placement,
+       and global placement stops on an unplaced port (GPL-0326).
+     - minor
+     - Pins are placed without a seed, which is deterministic, after a first global placement
+       without them.
+     - ``make block`` on S and T.
+   * - Y5
+     - One ``make_tracks`` call for each direction of a layer left pins stacked on each other
+       (PPL-0106) and pin placement failed (PPL-0107).
+     - minor
+     - One call for each layer with both directions. The flow stops on a line of the tracks file
+       that it cannot read, or on a layer given in one direction only.
+     - ``make block`` on S and T.
+   * - Y6
+     - The floorplan snaps the core's corner up to the next row and site, so a 2 um margin left
+       76 % utilisation where 70 % was set.
+     - minor
+     - The margin is two rows and ten sites. The blocks come out at 71.9 % (T) and 71.0 % (S).
+     - ``doc/block.rst``, Results.
+   * - Y7
+     - KLayout's DEF reader takes relative LEF and map files from the DEF's folder, and drew each
+       cell as a dummy macro. Without the technology LEF it drops every via with a warning and
+       still writes the GDS.
+     - degrades a result
+     - Paths are made absolute, the technology LEF is a required argument of its own, every input
+       must exist, and the stream stops when a placed cell or via is empty.
+     - ``tests/test_block_stream.py``.
+   * - Y8
+     - The detailed router stops at its first pins without an access point (DRT-0073) and names
+       one pin for each unique instance pattern: two of the eight inv_4 A pins in the case.
+     - minor
+     - None in the reader. It counts the named pins, a lower bound, and gives no violation count,
+       so the block_drv row has no value and fails with the pin row.
+     - ``test_a_router_stopped_at_pins_without_access_counts_them_and_leaves_the_violations_unknown``,
+       ``test_a_stopped_router_prints_its_pin_count_and_no_violation_figure``, and a sign-off run
+       on that log, in which both block rows failed.
+   * - Y9
+     - Sign-off refuses the figures of a command bench that never reads ``$SIGNOFF_NETLIST``.
+     - blocks CI
+     - The block bench takes the extracted netlist of the cell that sign-off names and fails unless
+       the placed block holds that cell.
+     - ``test_the_bench_fails_for_a_cell_the_block_does_not_place``.
+   * - Y10
+     - A block run that failed would leave the database and GDS of the run before it for the
+       routed check.
+     - degrades a result
+     - ``make block-<template>`` empties its run folder first.
+     - ``test_a_block_run_empties_its_folder_before_anything_else``.

@@ -1,4 +1,5 @@
 import re
+import subprocess
 
 import pytest
 
@@ -23,3 +24,11 @@ def test_the_block_takes_the_site_and_rail_width_of_its_template(name):
 def test_the_t_block_reads_the_site_lef_that_the_build_writes():
     assert makefile_setting("SITE_LEF_t") == "build/t/tlef/sarto_t.tlef"
     assert makefile_setting("SITE_LEF_s") == ""
+
+
+def test_a_block_run_empties_its_folder_before_anything_else():
+    dry_run = subprocess.run(["make", "-n", "-o", ".venv/.sarto-setup", "block-t"], cwd=ROOT,
+                             capture_output=True, text=True, check=True)
+    commands = [line for line in dry_run.stdout.splitlines() if line.strip()]
+    assert commands[0] == "rm -rf build/block/t"
+    assert commands[1] == "mkdir -p build/block/t"
