@@ -85,28 +85,16 @@ def test_the_committed_header_is_what_its_generator_writes():
 
 # THE RULE CHECK ITSELF
 
-def test_a_column_of_even_weight_breaks_the_rule(columns):
+@pytest.mark.parametrize("index, column, fault", [
+    (0, 0b00000011, "an even column"),
+    (1, 0b00000111, "a repeated column"),            # data[0]'s column again
+    (0, 0b00000001, "a repeated column"),            # the column of check bit 0
+    (0, 0b01111111, "more than the least total weight"),
+])
+def test_one_column_changed_breaks_the_rule(columns, index, column, fault):
     broken = list(columns)
-    broken[0] = 0b00000011
-    assert "an even column" in hsiao_faults(broken)
-
-
-def test_a_repeated_column_breaks_the_rule(columns):
-    broken = list(columns)
-    broken[1] = broken[0]
-    assert "a repeated column" in hsiao_faults(broken)
-
-
-def test_a_data_column_equal_to_a_check_column_breaks_the_rule(columns):
-    broken = list(columns)
-    broken[0] = 0b00000001
-    assert "a repeated column" in hsiao_faults(broken)
-
-
-def test_a_weight_seven_column_in_place_of_a_weight_three_one_breaks_the_rule(columns):
-    broken = list(columns)
-    broken[0] = 0b01111111
-    assert "more than the least total weight" in hsiao_faults(broken)
+    broken[index] = column
+    assert fault in hsiao_faults(broken)
 
 
 def test_rows_unequal_by_two_break_the_rule(columns):

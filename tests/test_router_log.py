@@ -75,7 +75,7 @@ def test_the_stopped_router_prints_its_pins_and_unknown_violations_and_ends_non_
     assert main([str(LOGS / "no_access_point.log")]) == 1
     printed = capsys.readouterr().out
     assert "pin_access_failures = 2" in printed
-    assert "drvs = unknown" in printed
+    assert "drvs unknown" in printed and "drvs =" not in printed
 
 
 # AGAINST THE ROUTER'S OWN REPORT

@@ -6,7 +6,7 @@ import sys
 
 from .. import BuildError
 from .placement import netlist_cell, placed_masters
-from .router_log import read_log
+from .router_log import figure_lines, read_log
 
 
 def measure(log, placed_def, netlist):
@@ -16,8 +16,7 @@ def measure(log, placed_def, netlist):
     masters = placed_masters(placed_def)
     if masters[cell] == 0:
         raise BuildError(f"{placed_def}: the block places no {cell}, the cell of {netlist}")
-    figures = read_log(log)
-    return figures
+    return read_log(log)
 
 
 def main(argv=None):
@@ -38,13 +37,8 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    print(f"pin_access_failures = {figures.pin_access_failures}")
-    if figures.drvs is None:
-        # No drvs line: its row has no value and fails, while the pin count stands in its own row.
-        print(f"drvs unknown: the router stopped at pins without an access point "
-              f"({', '.join(figures.stopped_pins)})")
-        return 0
-    print(f"drvs = {figures.drvs}")
+    # A stopped router leaves the pin row its count and the violation row no value, and both fail.
+    print("\n".join(figure_lines(figures)))
     return 0
 
 

@@ -141,6 +141,18 @@ def routing(lines, base, name):
             "cpu_seconds": cpu_seconds}
 
 
+def figure_lines(figures):
+    """The lines that the block bench prints: the pin count, and the violations where they are
+    known. A stopped router gives no 'drvs =' line, so the row that needs it has no value."""
+    lines = [f"pin_access_failures = {figures.pin_access_failures}"]
+    if figures.drvs is None:
+        lines.append(f"drvs unknown: the router stopped at pins without an access point "
+                     f"({', '.join(figures.stopped_pins)})")
+    else:
+        lines.append(f"drvs = {figures.drvs}")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sarto.block.router_log",
                                      description="Print the figures of a detailed router's log.")
@@ -153,12 +165,9 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    print(f"pin_access_failures = {figures.pin_access_failures}")
+    print("\n".join(figure_lines(figures)))
     if figures.drvs is None:
-        print(f"drvs = unknown: the router stopped at pins without an access point "
-              f"({', '.join(figures.stopped_pins)})")
         return 1
-    print(f"drvs = {figures.drvs}")
     print(f"violations_first = {figures.violations[0]}")
     print(f"iterations = {len(figures.violations)}")
     print(f"router_cpu_s = {figures.cpu_seconds}")
