@@ -19,9 +19,10 @@ TIMED_AS = /usr/bin/time -f "time of $(1): %e s wall, %U s user, %S s system"
 
 # Liberty at every corner of the template's sign-off configuration, from the netlists that
 # signoff extract writes, and the Verilog again with specify delays from the tt Liberty
-CHARACTERISE = $(PYTHON) -m sarto.characterise --config signoff/sarto_$*.toml --cells-file cells/cells.toml \
-	--prefix sarto_$*__ --library sarto_$* --lef 'build/$*/lef/{cell}.lef' --out build/$*/lib \
-	--run build/$*/characterise --verilog 'build/$*/verilog/{cell}.v' --template $* --jobs $(JOBS)
+CHARACTERISE = $(PYTHON) -m sarto.characterisation.characterise --config signoff/sarto_$*.toml \
+	--cells-file cells/cells.toml --prefix sarto_$*__ --library sarto_$* --lef 'build/$*/lef/{cell}.lef' \
+	--out build/$*/lib --run build/$*/characterise --verilog 'build/$*/verilog/{cell}.v' --template $* \
+	--jobs $(JOBS)
 
 # HD_REF: the kit cells of cells/kit_cells.toml (xor2_4, xnor2_4 and xor3_4) through our
 # characteriser on their extracted layout, at our own index points for their drive. One more slew
@@ -56,32 +57,32 @@ $(TEMPLATES:%=lib-%): lib-%: layout-%
 
 # HD_REF: Liberty of the kit cells, and the characterisation report from the last sign-off run
 lib-hd_ref: $(SETUP)
-	$(call TIMED_AS,characterise-hd_ref) $(PYTHON) -m sarto.characterise --config signoff/hd_ref.toml \
+	$(call TIMED_AS,characterise-hd_ref) $(PYTHON) -m sarto.characterisation.characterise --config signoff/hd_ref.toml \
 	  --cells-file cells/kit_cells.toml --prefix sky130_fd_sc_hd__ --library hd_ref \
 	  --lef $(KIT_HD)/lef/sky130_fd_sc_hd.lef --out build/hd_ref/lib --run build/hd_ref/characterise \
 	  --slews $(HD_REF_SLEWS) --jobs $(JOBS)
 
 hd_ref-report: $(SETUP)
-	$(PYTHON) -m sarto.reference_report --signoff build/signoff/hd_ref --hd-ref-lib build/hd_ref/lib \
+	$(PYTHON) -m sarto.characterisation.reference_report --signoff build/signoff/hd_ref --hd-ref-lib build/hd_ref/lib \
 	  --kit-lib $(KIT_HD)/lib --s-lib build/s/lib --t-lib build/t/lib --out doc/characterisation_report.rst
 
 # Copy the built views over the committed ones, with the build record; sign-off holds them
 # equal. Nothing is copied unless every template's build holds every cell, clean in Magic's DRC.
 views: lib
-	$(PYTHON) -m sarto.views --template $(TEMPLATES)
+	$(PYTHON) -m sarto.views.copy --template $(TEMPLATES)
 	$(MAKE) access-report
 	$(MAKE) datasheets
 
 # S, T and the kit's XOR cells side by side, from the committed LEF.
 access-report: $(SETUP)
-	$(PYTHON) -m sarto.access_compare --s-lef lib/sarto_s/lef/*.lef --t-lef lib/sarto_t/lef/*.lef \
+	$(PYTHON) -m sarto.access.compare --s-lef lib/sarto_s/lef/*.lef --t-lef lib/sarto_t/lef/*.lef \
 	  --kit-lef $$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef \
 	  --kit-cells sky130_fd_sc_hd__xor2_4 sky130_fd_sc_hd__xnor2_4 \
 	  --s-build lib/sarto_s/build.toml --t-build lib/sarto_t/build.toml --out doc/pin_access_s_t.rst
 
 # One datasheet per cell, S beside T and the kit, from the committed Liberty and LEF.
 datasheets: $(SETUP)
-	$(PYTHON) -m sarto.datasheet --s-lib lib/sarto_s/lib/*.lib --t-lib lib/sarto_t/lib/*.lib \
+	$(PYTHON) -m sarto.views.datasheet --s-lib lib/sarto_s/lib/*.lib --t-lib lib/sarto_t/lib/*.lib \
 	  --s-lef lib/sarto_s/lef/*.lef --t-lef lib/sarto_t/lef/*.lef \
 	  --kit-lib $$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
 	    $$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib \
@@ -101,24 +102,24 @@ test-sizer: $(SETUP)
 # doc/sizing_s_t.rst, then the committed views.
 sizing: $(SETUP)
 	for template in $(TEMPLATES); do \
-	  $(TIMED_EACH) $(PYTHON) -m sarto.sizer sweep --template $$template --jobs $(JOBS) || exit 1; \
+	  $(TIMED_EACH) $(PYTHON) -m sarto.sizing.sizer sweep --template $$template --jobs $(JOBS) || exit 1; \
 	done
-	$(PYTHON) -m sarto.sizer compare --template $(TEMPLATES)
+	$(PYTHON) -m sarto.sizing.sizer compare --template $(TEMPLATES)
 	$(MAKE) views
 
 # The reports again from the committed records, without a sweep.
 sizing-report: $(SETUP)
 	for template in $(TEMPLATES); do \
-	  $(PYTHON) -m sarto.sizer report --template $$template || exit 1; \
+	  $(PYTHON) -m sarto.sizing.sizer report --template $$template || exit 1; \
 	done
-	$(PYTHON) -m sarto.sizer compare --template $(TEMPLATES)
+	$(PYTHON) -m sarto.sizing.sizer compare --template $(TEMPLATES)
 
 # Each committed sizing point simulated again; fails when a record's inputs
 # changed, or when a delay, input capacitance or energy moved.
 sizing-check: $(SETUP)
 	status=0; \
 	for template in $(TEMPLATES); do \
-	  $(TIMED_EACH) $(PYTHON) -m sarto.sizer check --template $$template --jobs $(JOBS) || status=1; \
+	  $(TIMED_EACH) $(PYTHON) -m sarto.sizing.sizer check --template $$template --jobs $(JOBS) || status=1; \
 	done; \
 	exit $$status
 

@@ -1,4 +1,4 @@
-from sarto.hdl import h
+from sarto.netlists.hdl import h
 
 
 # The well and substrate taps are plain wires to the rails in LVS, so the cell has no devices.

@@ -1,5 +1,5 @@
-from sarto.gates import row_cell
-from sarto.hdl import nfet, pfet_hvt
+from sarto.netlists.gates import row_cell
+from sarto.netlists.hdl import nfet, pfet_hvt
 
 
 def tie(sizes):

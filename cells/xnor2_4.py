@@ -1,5 +1,5 @@
-from sarto.gates import inverter, row_cell, xnor_core
-from sarto.hdl import h
+from sarto.netlists.gates import inverter, row_cell, xnor_core
+from sarto.netlists.hdl import h
 
 
 def xnor2_4(sizes):

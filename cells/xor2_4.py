@@ -1,4 +1,4 @@
-from sarto.gates import inverter, row_cell, xnor_core
+from sarto.netlists.gates import inverter, row_cell, xnor_core
 
 
 def xor2_4(sizes):

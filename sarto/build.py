@@ -3,12 +3,14 @@ import shutil
 import sys
 from concurrent.futures import ProcessPoolExecutor
 
-from . import ROOT, BuildError, hdl, magic, netlist, provenance, rules as rule_table, site_lef, sizes as size_table
-from . import stick
-from . import template as template_table, verilog
-from .draw import draw
+from . import ROOT, BuildError, provenance
+from .layout import magic, rules as rule_table, stick, template as template_table
+from .layout.draw import draw
+from .layout.mag import write_mag
 from .library import CELLS_SHOWN, cell_name, load_cell, load_cells
-from .mag import write_mag
+from .netlists import hdl, netlist
+from .sizing import sizes as size_table
+from .views import site_lef, verilog
 
 BUILD = ROOT / "build"
 TAP = "tap"

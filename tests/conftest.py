@@ -1,6 +1,6 @@
 import pytest
 
-from sarto import rules as rule_table, template as template_table
+from sarto.layout import rules as rule_table, template as template_table
 
 
 @pytest.fixture(scope="session")

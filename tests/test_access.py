@@ -6,9 +6,9 @@ from pathlib import Path
 import pytest
 
 from sarto import kit_file
-from sarto.access import AccessError, Grid, Via, access_points, read_lef
-from sarto.rules import load as load_rules
-from sarto.template import load as load_template
+from sarto.access.checker import AccessError, Grid, Via, access_points, read_lef
+from sarto.layout.rules import load as load_rules
+from sarto.layout.template import load as load_template
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases" / "access"
@@ -25,7 +25,7 @@ def run(*arguments, netlist=None):
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_NETLIST"}
     if netlist is not None:
         environment["SIGNOFF_NETLIST"] = str(netlist)
-    command = [sys.executable, "-m", "sarto.access", *map(str, arguments)]
+    command = [sys.executable, "-m", "sarto.access.checker", *map(str, arguments)]
     return subprocess.run(command, cwd=REPO, capture_output=True, text=True, env=environment)
 
 

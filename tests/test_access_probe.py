@@ -2,8 +2,9 @@ import shutil
 
 import pytest
 
-from sarto import ROOT, magic
-from sarto.access import Grid, Via, access_points, blockers, read_lef
+from sarto import ROOT
+from sarto.access.checker import Grid, Via, access_points, blockers, read_lef
+from sarto.layout import magic
 from sarto.library import cell_name
 
 

@@ -4,7 +4,7 @@ import re
 import pytest
 
 from sarto import ROOT
-from sarto.arcs import ArcError, arcs, condition, gray, slowest, walk
+from sarto.characterisation.arcs import ArcError, arcs, condition, gray, slowest, walk
 from sarto.library import load_cells
 
 CELLS = load_cells(ROOT / "tests" / "cases" / "characterise" / "cells.toml")

@@ -55,7 +55,7 @@ def make(repo, *targets):
 
 
 def views(repo, template):
-    return run(repo, ".venv/bin/python", "-m", "sarto.views", "--template", template)
+    return run(repo, ".venv/bin/python", "-m", "sarto.views.copy", "--template", template)
 
 
 def plant_old_build(repo, template):

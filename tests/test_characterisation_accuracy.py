@@ -1,6 +1,7 @@
 import re
 
-from sarto import ROOT, characterise, characterisation_deck as deck, liberty, ngspice
+from sarto import ROOT, ngspice
+from sarto.characterisation import characterise, deck, liberty
 from sarto.library import cell_name, load_cells
 
 TEMPLATE = "s"

@@ -3,9 +3,9 @@ import re
 import pytest
 
 from sarto import ROOT
-from sarto.arcs import walk
-from sarto.characterisation_deck import (Corner, DeckError, leakage_deck, leakage_states, pin_deck, subckt_ports,
-                                         switched)
+from sarto.characterisation.arcs import walk
+from sarto.characterisation.deck import (Corner, DeckError, leakage_deck, leakage_states, pin_deck, subckt_ports,
+                                          switched)
 from sarto.library import load_cells
 from sarto.ngspice import SimulationError, parse
 

@@ -5,10 +5,10 @@ import re
 import pytest
 
 from sarto import ROOT
-from sarto.arcs import ArcError
-from sarto.characterisation_deck import Corner, pin_deck
-from sarto.characterise import (CharacterisationError, area, assemble, corners, drive, loads, main, pin_tables,
-                                reference_indices, remove_stale, run_deck)
+from sarto.characterisation.arcs import ArcError
+from sarto.characterisation.characterise import (CharacterisationError, area, assemble, corners, drive, loads, main,
+                                                 pin_tables, reference_indices, remove_stale, run_deck)
+from sarto.characterisation.deck import Corner, pin_deck
 from sarto.library import load_cells
 
 CASES = ROOT / "tests" / "cases" / "characterise"

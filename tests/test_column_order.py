@@ -3,8 +3,9 @@ import tomllib
 
 import pytest
 
-from sarto import ROOT, build, magic, stick
-from sarto.column_order import ColumnOrderError, check, ext_path, layout_fingers
+from sarto import ROOT, build
+from sarto.layout import magic, stick
+from sarto.layout.column_order import ColumnOrderError, check, ext_path, layout_fingers
 
 TEMPLATES = sorted(path.stem for path in (ROOT / "tech" / "templates").glob("*.toml"))
 CELLS = [cell for cell in tomllib.loads((ROOT / "cells" / "cells.toml").read_text())

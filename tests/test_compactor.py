@@ -3,11 +3,12 @@ from pathlib import Path
 
 import pytest
 
-from sarto import BuildError, ROOT, rules as rule_table, stick, template as template_table
-from sarto.compactor import compact
-from sarto.draw import draw
-from sarto.mag import write_mag
-from sarto.sizes import load_nm
+from sarto import BuildError, ROOT
+from sarto.layout import rules as rule_table, stick, template as template_table
+from sarto.layout.compactor import compact
+from sarto.layout.draw import draw
+from sarto.layout.mag import write_mag
+from sarto.sizing.sizes import load_nm
 from sarto.units import GRID_NM
 
 CASES = ROOT / "tests" / "cases" / "stick"

@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from sarto import effort
-from sarto.effort import CriticalPath, Devices, EffortError, Stage
+from sarto.sizing import effort
+from sarto.sizing.effort import CriticalPath, Devices, EffortError, Stage
 
 TAU = 12.0
 P_INV = 0.9

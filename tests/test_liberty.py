@@ -1,7 +1,7 @@
 import pytest
 
-from sarto.characterisation_deck import Corner
-from sarto.liberty import LibertyError, function, number, read, render, sdf, values
+from sarto.characterisation.deck import Corner
+from sarto.characterisation.liberty import LibertyError, function, number, read, render, sdf, values
 
 CORNER = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
 SLEWS = [0.01, 0.1]

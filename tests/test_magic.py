@@ -1,10 +1,11 @@
 import pytest
 
-from sarto import BuildError, magic, rules as rule_table, stick, template as template_table
-from sarto.draw import draw
+from sarto import BuildError
+from sarto.layout import magic, rules as rule_table, stick, template as template_table
+from sarto.layout.draw import draw
+from sarto.layout.mag import write_mag
 from sarto.library import cell_name
-from sarto.mag import write_mag
-from sarto.sizes import load_nm
+from sarto.sizing.sizes import load_nm
 
 
 def tap_mag(folder):

@@ -1,10 +1,11 @@
 import pytest
 
-from sarto import ROOT, build, magic, stick
-from sarto.compactor import compact
-from sarto.draw import bridges
+from sarto import ROOT, build
+from sarto.layout import magic, stick
+from sarto.layout.compactor import compact
+from sarto.layout.draw import bridges
 from sarto.library import cell_name
-from sarto.sizes import load_nm
+from sarto.sizing.sizes import load_nm
 
 CASES = ROOT / "tests" / "cases" / "stick"
 SUPPLIES = (["VGND", "VNB", "VPB", "VPWR"], set(), set())

@@ -1,8 +1,8 @@
 import pytest
 
 from sarto import ROOT
-from sarto.liberty import LibertyError, read
-from sarto.specify import POINT, condition, lines
+from sarto.characterisation.liberty import LibertyError, read
+from sarto.views.specify import POINT, condition, lines
 
 TOP = read((ROOT / "tests" / "cases" / "characterise" / "specify.lib").read_text())
 

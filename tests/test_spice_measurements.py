@@ -3,8 +3,8 @@ import re
 
 import pytest
 
-from sarto.decks import evaluate, walk
 from sarto.ngspice import SimulationError, parse, slowest, worse
+from sarto.sizing.decks import evaluate, walk
 
 DECK = "xor2_4_delay.sp"
 NAMES = ["arc1", "arc2", "supply"]

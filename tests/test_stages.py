@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from sarto.stages import StageError, best_stage_count, choose, delay_ratio, stage_effort
+from sarto.sizing.stages import StageError, best_stage_count, choose, delay_ratio, stage_effort
 
 
 # STAGE COUNT

@@ -2,11 +2,12 @@ import re
 
 import pytest
 
-from sarto import BuildError, stick
-from sarto.draw import check_pins, draw
+from sarto import BuildError
+from sarto.layout import stick
+from sarto.layout.draw import check_pins, draw
 from sarto.library import load_cells
-from sarto.sizer import AID_PORTS, AID_STICK
-from sarto.sizes import load_nm
+from sarto.sizing.sizer import AID_PORTS, AID_STICK
+from sarto.sizing.sizes import load_nm
 
 AID_SIZES = {"MN": (420, 1), "MP": (420, 1)}
 

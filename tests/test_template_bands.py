@@ -3,8 +3,9 @@ import tomllib
 
 import pytest
 
-from sarto import BuildError, template as template_table
-from sarto.template import TEMPLATE_DIR
+from sarto import BuildError
+from sarto.layout import template as template_table
+from sarto.layout.template import TEMPLATE_DIR
 
 S_TEXT = (TEMPLATE_DIR / "s.toml").read_text()
 ENTRY = re.compile(r"^(\w+) = ")

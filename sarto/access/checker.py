@@ -5,9 +5,9 @@ from dataclasses import dataclass, field
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-from . import BuildError, read_text
-from . import rules as rule_table
-from . import template as row_template
+from .. import BuildError, read_text
+from ..layout import rules as rule_table
+from ..layout import template as row_template
 
 SUPPLY_NAMES = {"VPWR", "VGND", "VPB", "VNB"}
 SIGNAL_USES = {"SIGNAL", "CLOCK"}
@@ -510,7 +510,7 @@ def measure(arguments):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sarto.access",
+    parser = argparse.ArgumentParser(prog="python -m sarto.access.checker",
                                      description="Count the on-grid access points of every signal pin.")
     parser.add_argument("--lef", nargs="+", type=Path, help="LEF files of our cells")
     parser.add_argument("--kit-lef", type=Path, help="the kit's library LEF")

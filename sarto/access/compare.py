@@ -8,9 +8,9 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT, provenance
-from .access import AccessError, Count, Grid, Via, count_pins, least, pick_kit_cells, read_macros
-from .rst import command, list_table
+from .. import ROOT, provenance
+from ..rst import command, list_table
+from .checker import AccessError, Count, Grid, Via, count_pins, least, pick_kit_cells, read_macros
 
 OUR_LIBRARIES = {"S": "sarto_s", "T": "sarto_t"}
 WANTED_ON_T = 4                 # access points per T pin, reported and never enforced
@@ -153,7 +153,7 @@ def shown_files(paths, suffix="lef"):
 
 
 def command_line(arguments):
-    words = ["python -m sarto.access_compare",
+    words = ["python -m sarto.access.compare",
              "--s-lef", shown_files(arguments.s_lef),
              "--t-lef", shown_files(arguments.t_lef),
              "--kit-lef", shown_path(arguments.kit_lef),
@@ -175,7 +175,7 @@ def render(comparison, command, builds):
              "   Do not edit. Run the command again after the LEF changes.", "",
              "Pin access on S and T", "=====================", "",
              "Access points of every signal pin of our cells on template S, on template T and on the kit "
-             "cell of the same name, counted by ``sarto.access`` as ``doc/pin_access.rst`` describes. "
+             "cell of the same name, counted by ``sarto.access.checker`` as ``doc/pin_access.rst`` describes. "
              "Kit cells have the S row height and are counted on the S grid. A dash marks a cell with "
              "no kit cell in the comparison.", "",
              f"Our LEF is that of {made}.", ""]
@@ -201,7 +201,7 @@ def render(comparison, command, builds):
 # COMMAND LINE
 
 def parser():
-    parser = argparse.ArgumentParser(prog="python -m sarto.access_compare",
+    parser = argparse.ArgumentParser(prog="python -m sarto.access.compare",
                                      description="Put the pin access of S, T and the kit side by side.")
     parser.add_argument("--s-lef", nargs="+", type=Path, required=True, help="LEF files of our cells on S")
     parser.add_argument("--t-lef", nargs="+", type=Path, required=True, help="LEF files of our cells on T")

@@ -4,7 +4,7 @@ import itertools
 import math
 from dataclasses import dataclass
 
-from .decks import evaluate
+from ..sizing.decks import evaluate
 
 
 class ArcError(ValueError):

@@ -1,9 +1,9 @@
 """The characteriser: ngspice on the netlist that `signoff extract` writes, at each corner of a
 sign-off configuration, written as one Liberty file per corner.
 
-One ngspice process takes one input pin of one cell at one corner (characterisation_deck), and
+One ngspice process takes one input pin of one cell at one corner (characterisation.deck), and
 one more takes the cell's leakage. The tables are assembled here, the Liberty is written by
-sarto.liberty, and the Verilog specify blocks are written from the typical corner's Liberty."""
+characterisation.liberty, and the Verilog specify blocks are written from the typical corner's Liberty."""
 
 import argparse
 import json
@@ -17,8 +17,10 @@ import tomllib
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from . import ROOT, arcs as arc_table, characterisation_deck as deck, liberty, ngspice, specify, verilog
-from .library import CellTableError, load_cells
+from .. import ROOT, ngspice
+from ..library import CellTableError, load_cells
+from ..views import specify, verilog
+from . import arcs as arc_table, deck, liberty
 
 SLEWS_NS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
 LEAST_LOAD_PF = 0.0005
@@ -392,7 +394,7 @@ def characterise(arguments):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m sarto.characterise",
+    parser = argparse.ArgumentParser(prog="python3 -m sarto.characterisation.characterise",
                                      description="Characterise cells with ngspice and write Liberty.")
     parser.add_argument("--config", required=True, type=Path, help="sign-off configuration of the cells")
     parser.add_argument("--cells-file", required=True, type=Path, help="ports and functions of the cells")
@@ -408,7 +410,7 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", help="characterise only this corner (repeatable)")
     parser.add_argument("--step-ps", type=float, default=STEP_PS, help=f"largest time step (default {STEP_PS})")
     parser.add_argument("--jobs", type=int, default=4)
-    parser.add_argument("--source", default="sarto.characterise", help="generator named in the files")
+    parser.add_argument("--source", default="sarto.characterisation.characterise", help="generator named in the files")
     parser.add_argument("cells", nargs="*", help="cells to characterise (default: every cell of the cells file)")
     arguments = parser.parse_args(argv)
     if arguments.verilog and not arguments.template:
@@ -420,7 +422,7 @@ def main(argv=None):
         characterise(arguments)
     except (CharacterisationError, CellTableError, ngspice.SimulationError, deck.DeckError,
             arc_table.ArcError, liberty.LibertyError, OSError) as error:
-        print(f"sarto.characterise: {error}", file=sys.stderr)
+        print(f"sarto.characterisation.characterise: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -13,8 +13,8 @@ between LEAST_STEP_PS and the step given."""
 import re
 from dataclasses import dataclass
 
+from ..sizing.decks import evaluate
 from .arcs import walk
-from .decks import evaluate
 
 SLEW_DERATE = 0.6              # 20-80 % slew over a rail-to-rail ramp
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8

@@ -2,8 +2,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT, read_text
-from .library import cell_name
+from .. import ROOT, read_text
+from ..library import cell_name
 
 BUILD = ROOT / "build"
 ROWS = ("n", "p")

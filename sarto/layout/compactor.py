@@ -2,9 +2,9 @@ import math
 
 import networkx as nx
 
-from . import BuildError
+from .. import BuildError
+from ..units import snap_up
 from .shapes import derive
-from .units import snap_up
 
 
 class Compactor:

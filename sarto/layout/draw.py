@@ -1,8 +1,8 @@
 import math
 
-from . import BuildError
+from .. import BuildError
+from ..library import load_cell
 from .compactor import compact
-from .library import load_cell
 from .mag import CONTACTS, DEVICES, DIFFUSIONS, ORDER
 
 PORT_CLASS = {

@@ -1,9 +1,9 @@
 import re
 from pathlib import Path
 
-from . import BuildError
-from .library import cell_name
-from .units import GRID_NM, on_grid
+from .. import BuildError
+from ..library import cell_name
+from ..units import GRID_NM, on_grid
 
 CONTACTS = ("ndiffc", "pdiffc", "polycont", "nsubdiffcont", "psubdiffcont")
 DEVICES = ("scnmos", "scpmoshvt")

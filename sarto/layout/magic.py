@@ -3,7 +3,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from . import BuildError, kit_file
+from .. import BuildError, kit_file
 from .mag import write_row
 
 SCRIPT = """\

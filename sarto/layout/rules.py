@@ -1,8 +1,8 @@
 import tomllib
 from pathlib import Path
 
-from . import ROOT, BuildError
-from .units import nm
+from .. import ROOT, BuildError
+from ..units import nm
 
 RULES_FILE = ROOT / "tech" / "sky130_rules.toml"
 

@@ -1,10 +1,10 @@
 from dataclasses import dataclass, field
 
-from . import BuildError
+from .. import BuildError
+from ..units import snap_down
 from .rules import Rules
 from .stick import Stick
 from .template import Template
-from .units import snap_down
 
 RAIL_NETS = {"n": "VGND", "p": "VPWR"}
 

@@ -2,7 +2,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import ROOT, BuildError
+from .. import ROOT, BuildError
 
 CELL_DIR = ROOT / "cells"
 LAYERS = ("li1", "met1")

@@ -2,8 +2,8 @@ import os
 import tomllib
 from pathlib import Path
 
-from . import ROOT, BuildError
-from .units import nm
+from .. import ROOT, BuildError
+from ..units import nm
 
 TEMPLATE_DIR = ROOT / "tech" / "templates"
 BANDS = ("n", "p", "nwell", "nsdm", "psdm", "hvtp", "npc", "pwell")

@@ -1,4 +1,4 @@
-from sarto.hdl import h, nfet, pfet_hvt
+from sarto.netlists.hdl import h, nfet, pfet_hvt
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 

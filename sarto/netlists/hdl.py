@@ -21,7 +21,7 @@ if MODE == "hdl21":
     import sky130_hdl21 as sky130
     ELABORATION_ERRORS = (RuntimeError,)
 elif MODE == "standin":
-    from sarto import hdl_standin as h
+    from sarto.netlists import hdl_standin as h
     sky130 = h.sky130
     ELABORATION_ERRORS = (h.ElaborationError,)
 else:
@@ -184,7 +184,7 @@ def record_hdl21(cell, sizes_nm, python=None):
     environment = dict(os.environ, PYTHONPATH=str(ROOT), **{MODE_VARIABLE: "hdl21"})
     request = json.dumps({"cell": cell, "sizes": sizes_nm})
     try:
-        result = subprocess.run([python, "-m", "sarto.hdl", "--record"], input=request, capture_output=True,
+        result = subprocess.run([python, "-m", "sarto.netlists.hdl", "--record"], input=request, capture_output=True,
                                 text=True, env=environment, cwd=ROOT)
     except OSError as error:
         raise CellError(f"{shown(python)} does not run ({error.strerror})") from None
@@ -198,7 +198,7 @@ def record_hdl21(cell, sizes_nm, python=None):
 
 
 def main():
-    parser = argparse.ArgumentParser(prog="python -m sarto.hdl")
+    parser = argparse.ArgumentParser(prog="python -m sarto.netlists.hdl")
     parser.add_argument("--record", action="store_true", required=True,
                         help="read {cell, sizes} as JSON on stdin and print the device list as JSON")
     parser.parse_args()
@@ -216,8 +216,8 @@ def main():
     return 0
 
 
-# Run as a script, this file is a second copy of sarto.hdl, so hand over to the imported one
+# Run as a script, this file is a second copy of sarto.netlists.hdl, so hand over to the imported one
 # that the cell modules share.
 if __name__ == "__main__":
-    from sarto.hdl import main as imported_main
+    from sarto.netlists.hdl import main as imported_main
     sys.exit(imported_main())

@@ -9,8 +9,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT
-from .units import snap_down, snap_nearest
+from .. import ROOT
+from ..units import snap_down, snap_nearest
 
 PATHS = ROOT / "cells" / "paths.toml"
 SIZE_RULES = ("input", "effort", "drive")

@@ -1,7 +1,7 @@
 """The sizing report of one template, as reStructuredText for doc/."""
 
+from ..rst import list_table
 from . import decks, effort, stages
-from .rst import list_table
 
 
 

@@ -2,8 +2,8 @@ import math
 import tomllib
 from decimal import ROUND_HALF_UP, Decimal
 
-from . import ROOT
-from .units import GRID_NM
+from .. import ROOT
+from ..units import GRID_NM
 
 LEAST_WIDTH_NM = 420            # least finger width with a model bin at L = 0.15 um
 

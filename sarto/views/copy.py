@@ -4,11 +4,11 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import ROOT, BuildError
-from . import template as template_table
-from .build import BUILD, RECORD, record_path, table_cells
-from .characterise import CharacterisationError, corners
-from .library import CellTableError, cell_name
+from .. import ROOT, BuildError
+from ..build import BUILD, RECORD, record_path, table_cells
+from ..characterisation.characterise import CharacterisationError, corners
+from ..layout import template as template_table
+from ..library import CellTableError, cell_name
 
 LIBRARY = ROOT / "lib"
 
@@ -83,7 +83,7 @@ def copy(template_name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m sarto.views",
+    parser = argparse.ArgumentParser(prog="python3 -m sarto.views.copy",
                                      description="Copy each template's built views over lib/, after "
                                                  "checking that one complete, clean build made them.")
     parser.add_argument("--template", nargs="+", required=True)
@@ -92,14 +92,14 @@ def main(argv=None):
         found = [line for name in arguments.template for line in refusals(name)]
         if found:
             for line in found:
-                print(f"sarto.views: {line}", file=sys.stderr)
-            print("sarto.views: nothing copied", file=sys.stderr)
+                print(f"sarto.views.copy: {line}", file=sys.stderr)
+            print("sarto.views.copy: nothing copied", file=sys.stderr)
             return 1
         for name in arguments.template:
             copy(name)
-            print(f"sarto.views: copied build/{name} to lib/sarto_{name}")
+            print(f"sarto.views.copy: copied build/{name} to lib/sarto_{name}")
     except (BuildError, CellTableError, CharacterisationError, OSError) as error:
-        print(f"sarto.views: {error}", file=sys.stderr)
+        print(f"sarto.views.copy: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -5,11 +5,12 @@ from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-from . import BuildError, liberty, read_text
-from .access import pick_kit_cells, read_macros, statement, strip_comment, to_nm
-from .access_compare import OUR_LIBRARIES, cells_by_base, compare, shown_files, shown_path
-from .library import CELLS_FILE, CellTableError, load_cells
-from .rst import command, list_table
+from .. import BuildError, read_text
+from ..access.checker import pick_kit_cells, read_macros, statement, strip_comment, to_nm
+from ..access.compare import OUR_LIBRARIES, cells_by_base, compare, shown_files, shown_path
+from ..characterisation import liberty
+from ..library import CELLS_FILE, CellTableError, load_cells
+from ..rst import command, list_table
 
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 SLEW_NS = "0.122474"            # fourth slew of our index, as in the specify delays
@@ -465,7 +466,7 @@ def intro_lines(sheet):
     beside = f", beside the kit's ``{kit.name}``." if kit else "."
     lines = [f"Our {sheet.cell} is shown {names}{beside} Our figures are read from the committed Liberty "
              "and LEF of each template, and the function from the cell table. Access points are counted "
-             "by ``sarto.access`` on the committed LEF with the rule table, as Pin access describes.", ""]
+             "by ``sarto.access.checker`` on the committed LEF with the rule table, as Pin access describes.", ""]
     if kit:
         lines += ["The kit's figures come from its own Liberty and LEF. The kit cell has the S row "
                   "height, so its access points are counted on the S grid, as in Pin access on S and T.", ""]
@@ -608,7 +609,7 @@ def timing_lines(sheet):
 # COMMAND LINE
 
 def command_line(arguments):
-    words = ["python -m sarto.datasheet",
+    words = ["python -m sarto.views.datasheet",
              "--s-lib", shown_files(arguments.s_lib, "lib"),
              "--t-lib", shown_files(arguments.t_lib, "lib"),
              "--s-lef", shown_files(arguments.s_lef, "lef"),
@@ -625,7 +626,7 @@ def command_line(arguments):
 
 
 def parser():
-    parser = argparse.ArgumentParser(prog="python -m sarto.datasheet",
+    parser = argparse.ArgumentParser(prog="python -m sarto.views.datasheet",
                                      description="Render one datasheet per cell from the committed views.")
     parser.add_argument("--s-lib", nargs="+", type=Path, required=True, help="Liberty files of S, one a corner")
     parser.add_argument("--t-lib", nargs="+", type=Path, required=True, help="Liberty files of T, one a corner")

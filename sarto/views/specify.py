@@ -1,6 +1,6 @@
 """Verilog specify blocks whose delays are entries of a Liberty file's tables."""
 
-from . import liberty
+from ..characterisation import liberty
 
 POINT = (3, 3)                 # slew and load index of the entry taken
 
