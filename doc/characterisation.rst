@@ -4,10 +4,11 @@ Characterisation
 Every cell is characterised by our own ngspice runs on the netlist that ``signoff extract``
 writes for it, which is the netlist that sign-off simulates again. ``make lib`` builds the
 layout, extracts each cell with RC parasitics (C only for the tap) and runs
-``python -m sarto.characterise`` at every corner of the template's sign-off configuration. The
-result is one Liberty file per corner in ``build/<template>/lib/``, and the Verilog models are
-written again with ``specify`` delays taken from the tt Liberty. ``make views`` copies both into
-``lib/sarto_<template>/``, and sign-off holds the committed files to the rebuilt ones.
+``python -m sarto.characterisation.characterise`` at every corner of the template's sign-off
+configuration. The result is one Liberty file per corner in ``build/<template>/lib/``, and the
+Verilog models are written again with ``specify`` delays taken from the tt Liberty. ``make views``
+copies both into ``lib/sarto_<template>/``, and sign-off holds the committed files to the rebuilt
+ones.
 
 .. list-table::
    :header-rows: 1

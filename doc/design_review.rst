@@ -550,8 +550,8 @@ with the test that reproduces it. X10 to X12 were found while repairing them.
        over ``lib/``.
      - blocks a requirement
      - The build ends non-zero naming each such cell and its first error, with every view of the
-       run in place. ``make views`` (``sarto.views``) copies nothing unless the build record shows
-       every cell of the cell table with no DRC error and every corner's Liberty is there.
+       run in place. ``make views`` (``sarto.views.copy``) copies nothing unless the build record
+       shows every cell of the cell table with no DRC error and every corner's Liberty is there.
      - ``test_magic_drc_errors_stop_make_naming_the_cell_and_its_first_error``,
        ``test_make_views_copies_a_complete_clean_build_with_its_record_and_nothing_else``.
    * - X3

@@ -25,7 +25,8 @@ diagonal. Pins with USE SIGNAL or CLOCK are counted. Supply pins and cells with 
 Running it
 ----------
 
-``python -m sarto.access`` reads LEF files and the rule table and prints ``least_points = N``.
+``python -m sarto.access.checker`` reads LEF files and the rule table and prints
+``least_points = N``.
 The ``access`` bench of ``signoff/sarto_s.toml`` runs it on the committed LEF in
 ``lib/sarto_s/lef`` and on the kit's sky130_fd_sc_hd__xor2_4, xnor2_4 and xor3_4 for comparison,
 and writes every pin's count to ``build/s/report/pin_access.md``. Kit cells never enter the
@@ -44,7 +45,7 @@ into rectangles and a file with no signal pin all stop the check with an error.
 S beside T and the kit
 ----------------------
 
-``python -m sarto.access_compare`` reuses the reader and the counter above to set every signal
+``python -m sarto.access.compare`` reuses the reader and the counter above to set every signal
 pin's count on S, on T and on the kit cell of the same name side by side. It writes
 ``doc/pin_access_s_t.rst``, with the least count of each library and a list of the T pins under
 four points. We want four on every T pin, but that figure is tracked and never fails a build. Kit

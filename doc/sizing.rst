@@ -20,8 +20,9 @@ capacitance or energy has moved by more than 2 %, or when the fitted FO4 delay l
 The record holds the whole study and not only the committed points: every sweep point of every
 cell with its widths and figures, how the bound was found, the calibration, the aids, the
 sign-off extraction point and the tool versions. The report is rendered from the record alone, so
-``python -m sarto.sizer report --template <template>`` (``make sizing-report``) rewrites it after a
-change of wording without a sweep, and a test holds the committed reports equal to their records.
+``python -m sarto.sizing.sizer report --template <template>`` (``make sizing-report``) rewrites it
+after a change of wording without a sweep, and a test holds the committed reports equal to their
+records.
 The record also keeps the sha256 of every file that shapes a point: the sticks of the three cells,
 the tap and the inverter aid, the template, ``tech/sky130_rules.toml``, ``cells/paths.toml``,
 ``cells/cells.toml`` and the sources of the compactor, the drawing, Magic and ngspice runs and the
