@@ -4,7 +4,7 @@ import subprocess
 import pytest
 
 from sarto import ROOT
-from sarto import template as row_template
+from sarto.layout import template as row_template
 
 
 def makefile_setting(name):

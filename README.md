@@ -90,13 +90,13 @@ package named in the specification was replaced.
 | `tools/` | `setup.sh` (venvs and packages) and `check.sh` (the parts of `make check` and their summary) |
 | `signoff/` | configurations, the locked limits copies and `pending` |
 | `tests/` | pytest tests, `cases/` (our inputs), `fixtures/` (files from elsewhere), `faults/` (planted bugs) |
-| `doc/` | the stick format, templates, pin access, the XOR cells, the sizing method and report, characterisation and its report against the kit, the datasheets, and the design review |
+| `doc/` | the stick format, templates, pin access, the XOR cells, the sizing method and report, characterisation and its report against the kit, the datasheets, the block of the central cells, and the design review |
 
 The package has one folder for each step of the flow. These modules have a command line of their
 own (`python -m MODULE --help`): `sarto.build`, `sarto.netlists.netlist`,
 `sarto.views.verilog`, `sarto.sizing.sizer`, `sarto.characterisation.characterise`,
 `sarto.characterisation.reference_report`, `sarto.views.copy`, `sarto.views.datasheet`,
-`sarto.access.checker` and `sarto.access.compare`.
+`sarto.access.checker`, `sarto.access.compare`, `sarto.block.router_log` and `sarto.block.bench`.
 
 | folder | holds |
 | --- | --- |
