@@ -1,6 +1,7 @@
 """Sarto: stick diagrams compacted into SKY130 standard cells on row templates."""
 
 import os
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,3 +31,19 @@ def read_text(path, what, error):
         raise error(f"{path}: {what} not found") from None
     except (OSError, UnicodeDecodeError) as failure:
         raise error(f"{path}: cannot read the {what} ({failure})") from None
+
+
+def read_toml(path, what, error, shown=None):
+    """The table of a TOML input file; raises error as read_text does, or as
+    "PATH: WHAT is not valid TOML (reason)". shown, where given, names the file in place of path."""
+    shown = shown or path
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise error(f"{shown}: {what} not found") from None
+    except (OSError, UnicodeDecodeError) as failure:
+        raise error(f"{shown}: cannot read the {what} ({failure})") from None
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as failure:
+        raise error(f"{shown}: {what} is not valid TOML ({failure})") from None

@@ -1,9 +1,8 @@
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT, BuildError
+from . import ROOT, BuildError, read_toml
 
 CELLS_FILE = ROOT / "cells" / "cells.toml"
 CELLS_SHOWN = CELLS_FILE.relative_to(ROOT).as_posix()
@@ -43,13 +42,7 @@ class CellModel:
 # READING CELLS.TOML
 
 def load_cells(path: Path = CELLS_FILE) -> dict[str, CellModel]:
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except OSError as error:
-        raise CellTableError(f"{path}: cannot read: {error.strerror}") from error
-    except tomllib.TOMLDecodeError as error:
-        raise CellTableError(f"{path}: not valid TOML: {error}") from error
+    table = read_toml(path, "cell table", CellTableError)
 
     cells = {}
     for name, entry in table.items():

@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 
@@ -27,8 +28,11 @@ def test_the_t_block_reads_the_site_lef_that_the_build_writes():
 
 
 def test_a_block_run_empties_its_folder_before_anything_else():
-    dry_run = subprocess.run(["make", "-n", "-o", ".venv/.sarto-setup", "block-t"], cwd=ROOT,
-                             capture_output=True, text=True, check=True)
+    # Under make check the test runs inside make, whose settings would reach the dry run.
+    environment = {key: value for key, value in os.environ.items()
+                   if key not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
+    dry_run = subprocess.run(["make", "--no-print-directory", "-n", "-o", ".venv/.sarto-setup", "block-t"],
+                             cwd=ROOT, capture_output=True, text=True, check=True, env=environment)
     commands = [line for line in dry_run.stdout.splitlines() if line.strip()]
     assert commands[0] == "rm -rf build/block/t"
     assert commands[1] == "mkdir -p build/block/t"

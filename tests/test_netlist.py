@@ -111,7 +111,7 @@ def test_bad_sizes_stop(text, message, tmp_path, monkeypatch):
 
 def test_missing_sizes_file_stops(tmp_path, monkeypatch):
     monkeypatch.setattr(sizes, "ROOT", tmp_path)
-    with pytest.raises(sizes.SizesError, match="sizes/s/inv_4.toml: no such sizes file"):
+    with pytest.raises(sizes.SizesError, match="sizes/s/inv_4.toml: sizes file not found"):
         sizes.load("s", "inv_4")
 
 

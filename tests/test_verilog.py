@@ -206,5 +206,5 @@ def test_unknown_cell_fails(tmp_path):
 
 
 def test_missing_cells_file_fails(tmp_path):
-    with pytest.raises(CellTableError, match="cannot read"):
+    with pytest.raises(CellTableError, match="absent.toml: cell table not found"):
         load_cells(tmp_path / "absent.toml")

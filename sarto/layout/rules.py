@@ -1,7 +1,6 @@
-import tomllib
 from pathlib import Path
 
-from .. import ROOT, BuildError
+from .. import ROOT, BuildError, read_toml
 from ..units import nm
 
 RULES_FILE = ROOT / "tech" / "sky130_rules.toml"
@@ -43,12 +42,7 @@ class Rules:
 
 def load(path=RULES_FILE):
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise BuildError(f"{path}: rule table not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise BuildError(f"{path}: {error}") from None
+    table = read_toml(path, "rule table", BuildError)
 
     missing = [key for key in REQUIRED if key not in table]
     if missing:

@@ -1,8 +1,7 @@
 import os
-import tomllib
 from pathlib import Path
 
-from .. import ROOT, BuildError
+from .. import ROOT, BuildError, read_toml
 from ..units import nm
 
 TEMPLATE_DIR = ROOT / "tech" / "templates"
@@ -237,10 +236,4 @@ def load(name_or_path):
     path = Path(name_or_path)
     if path.suffix != ".toml":
         path = TEMPLATE_DIR / f"{name_or_path}.toml"
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise BuildError(f"{path}: template not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise BuildError(f"{path}: {error}") from None
-    return Template(path, table)
+    return Template(path, read_toml(path, "template", BuildError))

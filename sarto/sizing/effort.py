@@ -5,11 +5,10 @@ capacitance. The method follows "A comprehensive comparison between LE and LM-ba
 methodologies for optimisation of digital circuits", sections 2.1 and 2.2 and its appendix."""
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import ROOT
+from .. import ROOT, read_toml
 from ..units import snap_down, snap_nearest
 
 PATHS = ROOT / "cells" / "paths.toml"
@@ -53,12 +52,7 @@ def _number(value, where, low=None):
 def load_paths(path=PATHS):
     """Read the critical path of every cell from cells/paths.toml."""
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise EffortError(f"{path.name}: not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise EffortError(f"{path.name}: not valid TOML ({error})") from None
+    table = read_toml(path, "critical paths", EffortError, shown=path.name)
 
     paths = {}
     for cell, entry in table.items():

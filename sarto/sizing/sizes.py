@@ -1,8 +1,7 @@
 import math
-import tomllib
 from decimal import ROUND_HALF_UP, Decimal
 
-from .. import ROOT
+from .. import ROOT, read_toml
 from ..units import GRID_NM
 
 LEAST_WIDTH_NM = 420            # least finger width with a model bin at L = 0.15 um
@@ -30,15 +29,7 @@ def load_nm(template, cell):
     """Return {device: (finger width in nm, finger count)} from sizes/<template>/<cell>.toml."""
     file = path(template, cell)
     shown = name(template, cell)
-    try:
-        with file.open("rb") as stream:
-            table = tomllib.load(stream)
-    except FileNotFoundError:
-        raise SizesError(f"{shown}: no such sizes file") from None
-    except OSError as error:
-        raise SizesError(f"{shown}: cannot be read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizesError(f"{shown}: not valid TOML ({error})") from None
+    table = read_toml(file, "sizes file", SizesError, shown=shown)
 
     sizes = {}
     for device, entry in table.items():
