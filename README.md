@@ -29,7 +29,7 @@ OpenROAD flow (`doc/block.rst`). Sign-off judges that block's GDS in its routed 
 | `make views` | copies the built LEF, CDL, Liberty, Verilog, T's site LEF and the build record over the committed ones in `lib/`, and writes `doc/pin_access_s_t.rst` and the datasheets in `doc/datasheets/` |
 | `make lib-hd_ref` | characterises the kit's xor2_4, xnor2_4 and xor3_4 on their extracted layout with our characteriser; `make signoff` runs it before the hd_ref configuration |
 | `make hd_ref-report` | writes `doc/characterisation_report.rst` from the last sign-off run of hd_ref |
-| `make sizing` | the sizer's calibration and sweep on S and on T: rewrites `sizes/`, each record, `doc/sizing_<template>.rst` and the side-by-side `doc/sizing_s_t.rst`, then the views (the sweeps that made the committed records, `sizes/s/sizing.toml` of 2026-12-20 11:57 UTC and `sizes/t/sizing.toml` of 11:58 UTC, took S 18 s of wall time and 1.2 CPU minutes, T 45 s and 3.8 CPU minutes, with `JOBS=8`) |
+| `make sizing` | the sizer's calibration and sweep on S and on T: rewrites `sizes/`, each record, `doc/sizing_<template>.rst` and the side-by-side `doc/sizing_s_t.rst`, then the views (the sweeps that made the committed records, `sizes/s/sizing.toml` of 2026-12-20 13:50 UTC and `sizes/t/sizing.toml` of 13:50 UTC, took S 21 s of wall time and 1.4 CPU minutes, T 32 s and 3.0 CPU minutes, with `JOBS=8`) |
 | `make sizing-report` | renders the three sizing reports again from the committed records, without a sweep |
 | `make sizing-check` | simulates each committed sizing point again; part of `make check` |
 
