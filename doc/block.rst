@@ -125,9 +125,10 @@ names the block's database and GDS.
 Results
 -------
 
-Figures from ``make block`` at commit 5baf0c0 (2026-12-20), from ``place.log`` and from
+Figures from ``make block`` at commit 701570a (2026-12-20), from ``place.log`` and from
 ``python -m sarto.block.router_log build/block/<template>/route.log``. The router's CPU time is
-its own figure in whole seconds.
+its own figure in whole seconds. It is the only figure that moved between runs: T took 4 to 5 s
+and S 9 to 12 s over four runs on the 8-core machine, the longer ones with other jobs running.
 
 .. list-table::
    :header-rows: 1
@@ -160,8 +161,8 @@ its own figure in whole seconds.
      - 0 (iteration 2)
      - 0 (iteration 3)
    * - detailed router CPU (s)
-     - 5
-     - 12
+     - 4
+     - 9
    * - wire on met1 (um)
      - 2,402
      - 694
