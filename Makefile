@@ -33,7 +33,7 @@ HD_REF_SLEWS := 0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.0 1.5
 
 BLOCKS := $(TEMPLATES:%=block-%)
 
-.PHONY: all setup lib block $(BLOCKS) layout views access-report datasheets test test-sizer sizing sizing-report sizing-check check signoff clean $(TEMPLATES:%=lib-%) $(TEMPLATES:%=layout-%)
+.PHONY: all setup lib block $(BLOCKS) layout views access-report tracks-report datasheets test test-sizer sizing sizing-report sizing-check check signoff clean $(TEMPLATES:%=lib-%) $(TEMPLATES:%=layout-%)
 
 all: lib block
 
@@ -124,6 +124,7 @@ $(BLOCKS): block-%: $(SETUP)
 views: lib
 	$(PYTHON) -m sarto.views.copy --template $(TEMPLATES)
 	$(MAKE) access-report
+	$(MAKE) tracks-report
 	$(MAKE) datasheets
 
 # S, T and the kit's XOR cells side by side, from the committed LEF.
@@ -132,6 +133,14 @@ access-report: $(SETUP)
 	  --kit-lef $$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef \
 	  --kit-cells sky130_fd_sc_hd__xor2_4 sky130_fd_sc_hd__xnor2_4 \
 	  --s-build lib/sarto_s/build.toml --t-build lib/sarto_t/build.toml --out doc/pin_access_s_t.rst
+
+# The met1 tracks that each cell leaves open on S and T, beside the kit's cells of the same
+# function, from the committed LEF.
+tracks-report: $(SETUP)
+	$(PYTHON) -m sarto.access.tracks --s-lef lib/sarto_s/lef/*.lef --t-lef lib/sarto_t/lef/*.lef \
+	  --kit-lef $$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef \
+	  --kit-cells sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__conb_1 sky130_fd_sc_hd__tapvpwrvgnd_1 \
+	    sky130_fd_sc_hd__xnor2_4 sky130_fd_sc_hd__xor2_4 --out doc/met1_tracks.rst
 
 # One datasheet per cell, S beside T and the kit, from the committed Liberty and LEF.
 datasheets: $(SETUP)

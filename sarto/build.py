@@ -10,7 +10,7 @@ from .layout.mag import write_mag
 from .library import CELLS_SHOWN, cell_name, load_cell, load_cells
 from .netlists import hdl, netlist
 from .sizing import sizes as size_table
-from .views import site_lef, verilog
+from .views import lef, site_lef, verilog
 
 BUILD = ROOT / "build"
 TAP = "tap"
@@ -67,7 +67,7 @@ def views(template_name, cell, base):
     tap = paths["mag"] / f"{cell_name(template_name, TAP)}.mag"
     result = magic.run(mag, paths["run"] / cell, tap_path=tap if cell != TAP else None)
     shutil.copy(result["gds"], paths["gds"] / f"{name}.gds")
-    shutil.copy(result["lef"], paths["lef"] / f"{name}.lef")
+    lef.write(result["lef"], paths["lef"] / f"{name}.lef")
 
     text, mode = netlist.write_cdl(template_name, cell)
     (paths["cdl"] / f"{name}.cdl").write_text(text)

@@ -75,6 +75,7 @@ class Macro:
     line: int
     pins: dict = field(default_factory=dict)
     obstruction_met1: list = field(default_factory=list)
+    size: tuple | None = None     # width and height in nm
 
     def signal_pins(self):
         return [pin for pin in self.pins.values() if pin.is_signal]
@@ -214,6 +215,11 @@ class Reader:
                 macro.pins[pin.name] = pin
             elif keyword == "OBS" and len(words) == 1:
                 macro.obstruction_met1.extend(self.read_shapes("OBS")["met1"])
+            elif keyword == "SIZE":
+                values = statement(words, where, keyword)
+                if len(values) != 3 or values[1] != "BY":
+                    raise AccessError(f"{where}: SIZE takes a width BY a height")
+                macro.size = (to_nm(values[0], where), to_nm(values[2], where))
             elif keyword == "ORIGIN":
                 origin = statement(words, where, keyword)
                 if len(origin) != 2 or any(to_nm(value, where) for value in origin):

@@ -145,7 +145,7 @@ class CellShapes:
     def wire_shapes(self):
         """Horizontal and vertical wires, kept in wires for the gate and strip passes."""
         half = {"li1": self.rules.li_width // 2,
-                "met1": self.rules.mcon_size // 2 + self.rules.met1_mcon_enclosure}
+                "met1": self.rules.met1_width // 2}
         for wire in self.stick.wires:
             width = reach = half[wire.layer]
             if wire.vertical:
