@@ -42,10 +42,10 @@ module sarto_t__xor2_4 (
     assign X = A ^ B;
 
     specify
-        if (~B) (A +=> X) = (0.157, 0.238);
+        if (~B) (A +=> X) = (0.157, 0.239);
         if (B) (A -=> X) = (0.250, 0.222);
-        if (~A) (B +=> X) = (0.177, 0.258);
-        if (A) (B -=> X) = (0.253, 0.224);
+        if (~A) (B +=> X) = (0.178, 0.260);
+        if (A) (B -=> X) = (0.253, 0.223);
     endspecify
 
 endmodule
