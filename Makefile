@@ -31,7 +31,8 @@ CHARACTERISE = $(PYTHON) -m sarto.characterisation.characterise --config signoff
 KIT_HD = $$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
 HD_REF_SLEWS := 0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.0 1.5
 
-BLOCKS := $(TEMPLATES:%=block-%)
+# The block on each template, and on the kit's cells as a reference
+BLOCKS := $(TEMPLATES:%=block-%) block-hd
 
 .PHONY: all setup lib block $(BLOCKS) layout views access-report datasheets test test-sizer sizing sizing-report sizing-check check signoff clean $(TEMPLATES:%=lib-%) $(TEMPLATES:%=layout-%)
 
@@ -69,21 +70,26 @@ hd_ref-report: $(SETUP)
 	  --kit-lib $(KIT_HD)/lib --s-lib build/s/lib --t-lib build/t/lib --out doc/characterisation_report.rst
 
 # BLOCK
-# The syndrome generator of the (72,64) code on the row cells of one template: Yosys maps it and
+# The syndrome generator of the (72,64) code on the row cells of one library: Yosys maps it and
 # proves the netlist equal to the model, OpenROAD places and routes it, and KLayout streams the
-# GDS with the cells' own GDS merged in. Each template has its own run folder in build/block/,
-# emptied first, so that a failed run leaves no database or GDS of an earlier one.
+# GDS with the cells' own GDS merged in. Each library has its own run folder in $(BLOCK_FOLDER),
+# emptied first, so that a failed run leaves no database or GDS of an earlier one. The libraries
+# are our templates and hd, the kit's own cells through the same recipe as a reference run.
 BLOCK_TOP := syndrome
 BLOCK_RTL := block/syndrome/syndrome.v
 BLOCK_MODEL := block/syndrome/syndrome_model.v
 BLOCK_INCLUDE := block/syndrome
+BLOCK_FOLDER := build/block
 BLOCK_UTILISATION := 70
 BLOCK_SEED := 42
 BLOCK_ROUTE_ITERATIONS := 64
 # Taps at most 14 um apart, inside sign-off's 15 um from any cell to a tap
 BLOCK_TAP_DISTANCE := 14
+# Sites of placement padding on each side of every cell
+BLOCK_PADDING := 0
 KIT_TECH_LEF = $(KIT_HD)/techlef/sky130_fd_sc_hd__nom.tlef
 KIT_TRACKS = $$PDK_ROOT/sky130A/libs.tech/openlane/sky130_fd_sc_hd/tracks.info
+
 # The site, its LEF and the met1 rail width of each template (tech/templates/<template>.toml)
 SITE_s := unithd
 SITE_t := sarto_t
@@ -92,32 +98,65 @@ SITE_LEF_t := build/t/tlef/sarto_t.tlef
 RAIL_WIDTH_s := 0.48
 RAIL_WIDTH_t := 0.48
 
-block: $(BLOCKS)
+# Cells and views of each library. The LEF, model and GDS settings are shell patterns, which
+# the recipe expands.
+LIBERTY_s := build/s/lib/sarto_s__tt_025C_1v80.lib
+LIBERTY_t := build/t/lib/sarto_t__tt_025C_1v80.lib
+CELL_PREFIX_s := sarto_s__
+CELL_PREFIX_t := sarto_t__
+TIE_CELL_s := sarto_s__tie
+TIE_CELL_t := sarto_t__tie
+TAP_CELL_s := sarto_s__tap
+TAP_CELL_t := sarto_t__tap
+FILL_CELLS_s := sarto_s__tap
+FILL_CELLS_t := sarto_t__tap
+CELL_LEFS_s := build/s/lef/*.lef
+CELL_LEFS_t := build/t/lef/*.lef
+CELL_MODELS_s := build/s/verilog/*.v
+CELL_MODELS_t := build/t/verilog/*.v
+CELL_GDS_s := build/s/gds/*.gds
+CELL_GDS_t := build/t/gds/*.gds
+
+# The kit's cells. Yosys cannot read the kit's Verilog models (pullups and UDPs), so the proof
+# builds each cell from the function in its Liberty.
+SITE_hd := unithd
+SITE_LEF_hd :=
+RAIL_WIDTH_hd := 0.48
+LIBERTY_hd := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELL_PREFIX_hd := sky130_fd_sc_hd__
+TIE_CELL_hd := sky130_fd_sc_hd__conb_1
+TAP_CELL_hd := sky130_fd_sc_hd__tapvpwrvgnd_1
+FILL_CELLS_hd := sky130_fd_sc_hd__fill_8 sky130_fd_sc_hd__fill_4 sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_1
+CELL_LEFS_hd := $(KIT_HD)/lef/sky130_fd_sc_hd.lef
+CELL_MODELS_hd := $(LIBERTY_hd)
+CELL_GDS_hd := $(KIT_HD)/gds/sky130_fd_sc_hd.gds
+
+block: $(TEMPLATES:%=block-%)
 
 $(BLOCKS): block-%: $(SETUP)
-	rm -rf build/block/$*
-	mkdir -p build/block/$*
+	rm -rf $(BLOCK_FOLDER)/$*
+	mkdir -p $(BLOCK_FOLDER)/$*
 	$(call TIMED_AS,synthesis-$*) env TMPDIR=/tmp BLOCK_TOP=$(BLOCK_TOP) BLOCK_RTL="$(BLOCK_RTL)" \
-	  BLOCK_INCLUDE=$(BLOCK_INCLUDE) LIBERTY=build/$*/lib/sarto_$*__tt_025C_1v80.lib \
-	  CELL_XOR2=sarto_$*__xor2_4 CELL_XNOR2=sarto_$*__xnor2_4 CELL_INV=sarto_$*__inv_4 \
-	  CELL_TIE=sarto_$*__tie BLOCK_NETLIST=build/block/$*/synth.v \
-	  yosys -q -l build/block/$*/synth.log -c block/synth.tcl
-	$(call TIMED_AS,proof-$*) env TMPDIR=/tmp BLOCK_TOP=$(BLOCK_TOP) BLOCK_NETLIST=build/block/$*/synth.v \
-	  CELL_MODELS="$$(ls build/$*/verilog/*.v)" MODEL_TOP=$(BLOCK_TOP)_model BLOCK_MODEL="$(BLOCK_MODEL)" \
-	  BLOCK_INCLUDE=$(BLOCK_INCLUDE) yosys -q -w 'Replacing floating point parameter' -l build/block/$*/proof.log -c block/equiv.tcl
-	$(call TIMED_AS,placement-$*) env BLOCK_TOP=$(BLOCK_TOP) BLOCK_NETLIST=build/block/$*/synth.v \
-	  BLOCK_RUN=build/block/$* TECH_LEF=$(KIT_TECH_LEF) CELL_LEFS="$(SITE_LEF_$*) $$(ls build/$*/lef/*.lef)" \
-	  LIBERTY=build/$*/lib/sarto_$*__tt_025C_1v80.lib SITE=$(SITE_$*) TAP_CELL=sarto_$*__tap \
-	  FILL_CELLS=sarto_$*__tap RAIL_WIDTH=$(RAIL_WIDTH_$*) UTILISATION=$(BLOCK_UTILISATION) \
-	  TAP_DISTANCE=$(BLOCK_TAP_DISTANCE) TRACKS=$(KIT_TRACKS) \
-	  openroad -exit -no_init -threads 1 -log build/block/$*/place.log block/place.tcl > /dev/null
-	$(call TIMED_AS,routing-$*) env BLOCK_RUN=build/block/$* SEED=$(BLOCK_SEED) \
+	  BLOCK_INCLUDE=$(BLOCK_INCLUDE) LIBERTY=$(LIBERTY_$*) \
+	  CELL_XOR2=$(CELL_PREFIX_$*)xor2_4 CELL_XNOR2=$(CELL_PREFIX_$*)xnor2_4 CELL_INV=$(CELL_PREFIX_$*)inv_4 \
+	  CELL_TIE=$(TIE_CELL_$*) BLOCK_NETLIST=$(BLOCK_FOLDER)/$*/synth.v \
+	  yosys -q -l $(BLOCK_FOLDER)/$*/synth.log -c block/synth.tcl
+	$(call TIMED_AS,proof-$*) env TMPDIR=/tmp BLOCK_TOP=$(BLOCK_TOP) BLOCK_NETLIST=$(BLOCK_FOLDER)/$*/synth.v \
+	  CELL_MODELS="$$(ls $(CELL_MODELS_$*))" MODEL_TOP=$(BLOCK_TOP)_model BLOCK_MODEL="$(BLOCK_MODEL)" \
+	  BLOCK_INCLUDE=$(BLOCK_INCLUDE) yosys -q -w 'Replacing floating point parameter' -l $(BLOCK_FOLDER)/$*/proof.log -c block/equiv.tcl
+	$(call TIMED_AS,placement-$*) env BLOCK_TOP=$(BLOCK_TOP) BLOCK_NETLIST=$(BLOCK_FOLDER)/$*/synth.v \
+	  BLOCK_RUN=$(BLOCK_FOLDER)/$* TECH_LEF=$(KIT_TECH_LEF) CELL_LEFS="$(SITE_LEF_$*) $$(ls $(CELL_LEFS_$*))" \
+	  LIBERTY=$(LIBERTY_$*) SITE=$(SITE_$*) TAP_CELL=$(TAP_CELL_$*) \
+	  FILL_CELLS="$(FILL_CELLS_$*)" RAIL_WIDTH=$(RAIL_WIDTH_$*) UTILISATION=$(BLOCK_UTILISATION) \
+	  TAP_DISTANCE=$(BLOCK_TAP_DISTANCE) PADDING=$(BLOCK_PADDING) TRACKS=$(KIT_TRACKS) \
+	  openroad -exit -no_init -threads 1 -log $(BLOCK_FOLDER)/$*/place.log block/place.tcl > /dev/null
+	$(call TIMED_AS,routing-$*) env BLOCK_RUN=$(BLOCK_FOLDER)/$* SEED=$(BLOCK_SEED) \
 	  ROUTE_ITERATIONS=$(BLOCK_ROUTE_ITERATIONS) \
-	  openroad -exit -no_init -threads 1 -log build/block/$*/route.log block/route.tcl > /dev/null
-	$(call TIMED_AS,gds-$*) $$PYTHON_EXE block/stream.py --def build/block/$*/final.def --top $(BLOCK_TOP) \
-	  --tech-lef $(KIT_TECH_LEF) --lef $(SITE_LEF_$*) build/$*/lef/*.lef --gds build/$*/gds/*.gds \
-	  --map block/sky130_def.map --out build/block/$*/final.gds
-	$(PYTHON) -m sarto.block.router_log build/block/$*/route.log
+	  openroad -exit -no_init -threads 1 -log $(BLOCK_FOLDER)/$*/route.log block/route.tcl > /dev/null
+	$(call TIMED_AS,gds-$*) $$PYTHON_EXE block/stream.py --def $(BLOCK_FOLDER)/$*/final.def --top $(BLOCK_TOP) \
+	  --tech-lef $(KIT_TECH_LEF) --lef $(SITE_LEF_$*) $(CELL_LEFS_$*) --gds $(CELL_GDS_$*) \
+	  --map block/sky130_def.map --out $(BLOCK_FOLDER)/$*/final.gds
+	$(PYTHON) -m sarto.block.router_log $(BLOCK_FOLDER)/$*/route.log
 
 # Copy the built views over the committed ones, with the build record; sign-off holds them
 # equal. Nothing is copied unless every template's build holds every cell, clean in Magic's DRC.

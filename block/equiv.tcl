@@ -11,8 +11,14 @@ foreach name {BLOCK_TOP BLOCK_NETLIST CELL_MODELS MODEL_TOP BLOCK_MODEL BLOCK_IN
 
 # GATE AND MODEL
 read_verilog $BLOCK_NETLIST
+# A Liberty file gives a module for each cell from its function. The kit's clock gates have no
+# function on GCLK and are skipped, and a skipped cell that the netlist uses stops the hierarchy check.
 foreach model $CELL_MODELS {
-    read_verilog -specify $model
+    if {[file extension $model] eq ".lib"} {
+        read_liberty -ignore_miss_func $model
+    } else {
+        read_verilog -specify $model
+    }
 }
 delete t:\$specify2 t:\$specify3 t:\$specrule
 foreach file $BLOCK_MODEL {

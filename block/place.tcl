@@ -1,7 +1,7 @@
 # Floorplan, taps, power grid, pins and placement of a block on one row template.
 source [file join [file dirname [info script]] settings.tcl]
 block_settings {BLOCK_TOP BLOCK_NETLIST BLOCK_RUN TECH_LEF CELL_LEFS LIBERTY SITE TAP_CELL
-                FILL_CELLS RAIL_WIDTH UTILISATION TAP_DISTANCE TRACKS}
+                FILL_CELLS RAIL_WIDTH UTILISATION TAP_DISTANCE PADDING TRACKS}
 
 # LIBRARY AND NETLIST
 read_lef $TECH_LEF
@@ -82,6 +82,9 @@ pdngen
 # PLACEMENT
 # The cells are spread once without the pins, so that each pin goes where its net lies.
 set density [expr {$UTILISATION / 100.0 + 0.05}]
+if {$PADDING != 0} {
+    set_placement_padding -global -left $PADDING -right $PADDING
+}
 global_placement -skip_io -density $density
 place_pins -hor_layers met3 -ver_layers met2
 global_placement -density $density

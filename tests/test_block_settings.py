@@ -27,12 +27,29 @@ def test_the_t_block_reads_the_site_lef_that_the_build_writes():
     assert makefile_setting("SITE_LEF_s") == ""
 
 
-def test_a_block_run_empties_its_folder_before_anything_else():
+def dry_run(*arguments):
     # Under make check the test runs inside make, whose settings would reach the dry run.
     environment = {key: value for key, value in os.environ.items()
                    if key not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
-    dry_run = subprocess.run(["make", "--no-print-directory", "-n", "-o", ".venv/.sarto-setup", "block-t"],
-                             cwd=ROOT, capture_output=True, text=True, check=True, env=environment)
-    commands = [line for line in dry_run.stdout.splitlines() if line.strip()]
+    result = subprocess.run(["make", "--no-print-directory", "-n", "-o", ".venv/.sarto-setup", *arguments],
+                            cwd=ROOT, capture_output=True, text=True, check=True, env=environment)
+    return [line for line in result.stdout.splitlines() if line.strip()]
+
+
+def test_a_block_run_empties_its_folder_before_anything_else():
+    commands = dry_run("block-t")
     assert commands[0] == "rm -rf build/block/t"
     assert commands[1] == "mkdir -p build/block/t"
+
+
+def test_a_block_run_in_another_folder_writes_nothing_into_the_default_one():
+    commands = dry_run("block-hd", "BLOCK_FOLDER=build/study/hd-80", "BLOCK_UTILISATION=80")
+    assert commands[:2] == ["rm -rf build/study/hd-80/hd", "mkdir -p build/study/hd-80/hd"]
+    assert "UTILISATION=80 " in " ".join(commands)
+    assert "build/block" not in " ".join(commands)
+
+
+def test_the_kit_block_sits_on_the_site_and_rails_of_s():
+    assert makefile_setting("SITE_hd") == makefile_setting("SITE_s")
+    assert makefile_setting("RAIL_WIDTH_hd") == makefile_setting("RAIL_WIDTH_s")
+    assert makefile_setting("SITE_LEF_hd") == ""

@@ -3,6 +3,7 @@ import re
 import shutil
 import subprocess
 from collections import Counter
+from pathlib import Path
 
 import pytest
 
@@ -13,6 +14,9 @@ LIBRARY = ROOT / "lib" / "sarto_t"
 LIBERTY = LIBRARY / "lib" / "sarto_t__tt_025C_1v80.lib"
 CELLS = {"CELL_XOR2": "sarto_t__xor2_4", "CELL_XNOR2": "sarto_t__xnor2_4",
          "CELL_INV": "sarto_t__inv_4", "CELL_TIE": "sarto_t__tie"}
+KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+KIT_CELLS = {"CELL_XOR2": "sky130_fd_sc_hd__xor2_4", "CELL_XNOR2": "sky130_fd_sc_hd__xnor2_4",
+             "CELL_INV": "sky130_fd_sc_hd__inv_4", "CELL_TIE": "sky130_fd_sc_hd__conb_1"}
 
 
 def yosys(script, log, **settings):
@@ -22,12 +26,12 @@ def yosys(script, log, **settings):
                           env=environment, capture_output=True, text=True, stdin=subprocess.DEVNULL)
 
 
-def synthesise(tmp_path, rtl=None):
+def synthesise(tmp_path, rtl=None, liberty=LIBERTY, cells=CELLS):
     netlist = tmp_path / "synth.v"
     result = yosys("synth.tcl", tmp_path / "synth.log", BLOCK_TOP="syndrome",
                    BLOCK_RTL=str(rtl or BLOCK / "syndrome" / "syndrome.v"),
-                   BLOCK_INCLUDE=str(BLOCK / "syndrome"), LIBERTY=str(LIBERTY),
-                   BLOCK_NETLIST=str(netlist), **CELLS)
+                   BLOCK_INCLUDE=str(BLOCK / "syndrome"), LIBERTY=str(liberty),
+                   BLOCK_NETLIST=str(netlist), **cells)
     return result, netlist
 
 
@@ -120,5 +124,64 @@ def test_a_missing_cell_model_fails_the_proof(tmp_path, mapped):
     models = [model for model in sorted((LIBRARY / "verilog").glob("*.v")) if "xnor2_4" not in model.name]
 
     result = prove(tmp_path, mapped, models)
+
+    assert result.returncode != 0
+
+
+# THE KIT'S CELLS
+
+@pytest.fixture(scope="module")
+def kit_liberty():
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    return Path(os.environ["PDK_ROOT"]) / KIT_LIBERTY
+
+
+@pytest.fixture(scope="module")
+def kit_mapped(tmp_path_factory, kit_liberty):
+    folder = tmp_path_factory.mktemp("kit_synthesis")
+    result, netlist = synthesise(folder, liberty=kit_liberty, cells=KIT_CELLS)
+    assert result.returncode == 0, result.stderr
+    return netlist
+
+
+def test_the_kit_block_maps_onto_the_four_kit_cells_and_is_proved_on_their_liberty_functions(
+        tmp_path, kit_mapped, kit_liberty):
+    cells = instances(kit_mapped)
+    assert set(cells) == set(KIT_CELLS.values())
+    assert cells["sky130_fd_sc_hd__inv_4"] == 8
+    assert cells["sky130_fd_sc_hd__conb_1"] == 4
+
+    result = prove(tmp_path, kit_mapped, [kit_liberty])
+
+    assert result.returncode == 0, result.stderr
+    assert "SAT proof finished - no model found: SUCCESS!" in (tmp_path / "proof.log").read_text()
+
+
+def test_one_kit_xor_swapped_for_an_xnor_fails_the_proof(tmp_path, kit_mapped, kit_liberty):
+    broken = tmp_path / "synth.v"
+    broken.write_text(kit_mapped.read_text().replace("sky130_fd_sc_hd__xor2_4 ", "sky130_fd_sc_hd__xnor2_4 ", 1)
+                      .replace(".X(", ".Y(", 1))
+
+    result = prove(tmp_path, broken, [kit_liberty])
+
+    assert result.returncode != 0
+    assert "SAT proof finished - model found: FAIL!" in (tmp_path / "proof.log").read_text()
+
+
+def test_a_kit_cell_without_a_function_fails_the_proof(tmp_path, kit_mapped, kit_liberty):
+    text = kit_liberty.read_text()
+    start = text.index('cell ("sky130_fd_sc_hd__xor2_4")')
+    function = text.index('function : "(A&!B) | (!A&B)";', start)
+    liberty = tmp_path / "kit.lib"
+    liberty.write_text(text[:function] + text[function:].replace('function : "(A&!B) | (!A&B)";', "", 1))
+
+    result = prove(tmp_path, kit_mapped, [liberty])
+
+    assert result.returncode != 0
+    assert "sky130_fd_sc_hd__xor2_4' referenced in module" in result.stderr
+
+
+def test_the_kit_netlist_with_our_cell_models_fails_the_proof(tmp_path, kit_mapped):
+    result = prove(tmp_path, kit_mapped)
 
     assert result.returncode != 0

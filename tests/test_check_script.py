@@ -60,12 +60,12 @@ def test_every_part_passing_ends_zero_with_a_summary_of_parts_and_verdicts_last(
 
     assert result.returncode == 0
     assert [line.split()[:2] for line in summary(result.stdout)] == [
-        ["lib-s", "ok"], ["lib-t", "ok"], ["block-s", "ok"], ["block-t", "ok"], ["test", "ok"],
+        ["lib-s", "ok"], ["lib-t", "ok"], ["block-s", "ok"], ["block-t", "ok"], ["block-hd", "ok"], ["test", "ok"],
         ["sizing-check", "ok"],
         ["signoff-sarto_s", "ok"], ["signoff-sarto_t", "ok"], ["lib-hd_ref", "ok"], ["signoff-hd_ref", "ok"],
         ["sarto_s:", "SIGNOFF"], ["sarto_t:", "SIGNOFF"], ["hd_ref:", "SIGNOFF"]]
     assert summary(result.stdout)[-1] == "hd_ref: SIGNOFF OPEN hd_ref: all that failed is pending"
-    assert len(calls) == 10
+    assert len(calls) == 11
 
 
 def test_a_failed_template_build_still_runs_the_tests_and_the_other_sign_off_and_ends_non_zero(tmp_path):
@@ -76,6 +76,7 @@ def test_a_failed_template_build_still_runs_the_tests_and_the_other_sign_off_and
     assert states["lib-s"] == "ok" and states["lib-t"] == "failed"
     assert states["block-s"] == "ok"
     assert states["block-t"].startswith("not run: lib-t did not pass")
+    assert states["block-hd"] == "ok"
     assert states["test"] == "ok" and states["sizing-check"] == "ok"
     assert states["signoff-sarto_s"] == "ok"
     assert states["signoff-sarto_t"].startswith("not run: lib-t did not pass")
@@ -112,3 +113,14 @@ def test_a_sign_off_run_that_prints_no_verdict_fails(tmp_path):
     assert result.returncode != 0
     assert "signoff-sarto_t  failed: no SIGNOFF line" in summary(result.stdout)
     assert "sarto_t: no SIGNOFF line" in summary(result.stdout)
+
+
+def test_a_failed_kit_block_is_a_failed_part_and_every_other_part_still_runs(tmp_path):
+    result, calls = check(tmp_path, fail="block-hd")
+
+    assert result.returncode != 0
+    states = {line.split()[0]: " ".join(line.split()[1:]) for line in summary(result.stdout)}
+    assert states["block-hd"] == "failed"
+    assert [states[part] for part in ("block-s", "block-t", "test", "signoff-sarto_s", "signoff-sarto_t",
+                                      "signoff-hd_ref")] == ["ok"] * 6
+    assert len(calls) == 11

@@ -87,6 +87,8 @@ for template in $TEMPLATES; do
         not_run "block-$template" "lib-$template did not pass, so there are no cells to place"
     fi
 done
+# The same block on the kit's cells, as a reference that needs no build of ours
+run_part block-hd "$MAKE" -o .venv/.sarto-setup block-hd PYTHON="$PYTHON"
 run_part test timed test "$PYTHON" -m pytest -q tests
 run_part sizing-check "$MAKE" -o .venv/.sarto-setup sizing-check JOBS="$JOBS" PYTHON="$PYTHON"
 for template in $TEMPLATES; do
