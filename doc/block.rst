@@ -114,6 +114,11 @@ of an earlier one.
 No placement step takes a seed in this OpenROAD: global and detailed placement and pin placement
 are deterministic.
 
+The run folder, utilisation, tap distance and placement padding are make settings
+(``BLOCK_FOLDER``, ``BLOCK_UTILISATION``, ``BLOCK_TAP_DISTANCE`` and ``BLOCK_PADDING``, in sites on
+each side of every cell and 0 by default), and ``block/study.sh`` runs a set of libraries and
+utilisations with them.
+
 The detailed router's log gives the two figures of the specification. ``sarto.block.router_log``
 reads the pins without an access point from the pin-access summary and the violations after the
 last iteration. When the router stops at its first pins without an access point (DRT-0073), it
@@ -121,6 +126,46 @@ counts those pins and gives no violation count, so the block_drv row has no valu
 router names one pin for each unique instance pattern, so that count is a lower bound (review row
 Y8). The bench ``block`` of each sign-off configuration prints both figures, and ``[routed]``
 names the block's database and GDS.
+
+The block on the kit's cells
+----------------------------
+
+``make block-hd`` runs the same recipe on the kit's own cells, as a reference run that is reported
+in ``make check`` and judged by no sign-off. Synthesis, proof, placement, routing and the stream
+take the same scripts, seed and settings, and only the library's variables in the Makefile differ:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - setting
+     - S and T
+     - kit (``hd``)
+   * - cells
+     - xor2_4, xnor2_4, inv_4, tie
+     - ``sky130_fd_sc_hd__`` xor2_4, xnor2_4, inv_4, conb_1
+   * - tap
+     - our tap
+     - ``sky130_fd_sc_hd__tapvpwrvgnd_1``
+   * - fill
+     - our tap
+     - ``sky130_fd_sc_hd__fill_8``, ``_4``, ``_2`` and ``_1``
+   * - site and rails
+     - the template's
+     - ``unithd``, 0.48 um
+   * - LEF, Liberty and GDS
+     - the build's, tt Liberty
+     - the kit's merged LEF, tt Liberty and GDS
+   * - cell models of the proof
+     - the build's Verilog
+     - the kit's tt Liberty
+
+Yosys cannot read the kit's Verilog models, which use pullups, pulldowns and UDPs. The proof
+therefore builds each kit cell from the ``function`` of its Liberty cell, because
+``block/equiv.tcl`` reads a model file ending in ``.lib`` with ``read_liberty``. The kit's clock
+gates have no function on ``GCLK`` and are skipped, and a used cell without a function stops the
+proof at the hierarchy check. A kit netlist with one xor2_4 turned into an xnor2_4 fails the
+proof (``tests/test_block_synthesis.py``).
 
 Results
 -------

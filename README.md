@@ -25,7 +25,9 @@ OpenROAD flow (`doc/block.rst`). Sign-off judges that block's GDS in its routed 
 | `make` | sets up the venvs on a fresh machine, then builds and characterises the libraries into `build/` and places and routes the block on each |
 | `make layout` | builds the layout, CDL, LEF and Verilog without timing |
 | `make block-s`, `make block-t` | maps the syndrome block onto the built cells of the template, proves it equal to its model, places and routes it and streams its GDS into `build/block/<template>/`, then prints the router's figures (both blocks took 22 s of CPU time at commit 701570a) |
-| `make check` | the same set-up, then in this order: the build and characterisation of S and of T, the block on S and on T, the tests, `make sizing-check`, `signoff run` on S and on T, hd_ref's characterisation and its `signoff run`; a summary of every part comes last |
+| `make block-hd` | the same block through the same recipe on the kit's xor2_4, xnor2_4, inv_4 and conb_1, proved on the functions of the kit's Liberty, into `build/block/hd/`; a reference run that sign-off does not judge |
+| `block/study.sh [-j N] ROOT ITEM...` | runs `make block-<library>` for each library (`s`, `t`, `hd`) and utilisation given, each in `ROOT/<library>-<utilisation>/`, at most two at once unless `-j` gives another count, with every `NAME=VALUE` item as a make setting (for example `BLOCK_PADDING=1`), then prints a line for each run: the router's figures, or the failed step and the first error in its log |
+| `make check` | the same set-up, then in this order: the build and characterisation of S and of T, the block on S and on T, the block on the kit's cells, the tests, `make sizing-check`, `signoff run` on S and on T, hd_ref's characterisation and its `signoff run`; a summary of every part comes last |
 | `make views` | copies the built LEF, CDL, Liberty, Verilog, T's site LEF and the build record over the committed ones in `lib/`, and writes `doc/pin_access_s_t.rst` and the datasheets in `doc/datasheets/` |
 | `make lib-hd_ref` | characterises the kit's xor2_4, xnor2_4 and xor3_4 on their extracted layout with our characteriser; `make signoff` runs it before the hd_ref configuration |
 | `make hd_ref-report` | writes `doc/characterisation_report.rst` from the last sign-off run of hd_ref |
