@@ -83,7 +83,8 @@ BLOCK_FOLDER := build/block
 BLOCK_UTILISATION := 70
 BLOCK_SEED := 42
 BLOCK_ROUTE_ITERATIONS := 64
-# Taps at most 14 um apart, inside sign-off's 15 um from any cell to a tap
+# tapcell's distance: taps 2 x 14 um apart in a row and offset by 14 um in the next, so that every
+# cell lies within 14 um of a tap, inside sign-off's 15 um
 BLOCK_TAP_DISTANCE := 14
 # Sites of placement padding on each side of every cell
 BLOCK_PADDING := 0

@@ -94,7 +94,8 @@ of an earlier one.
    * - tracks
      - the kit's, from ``sky130_fd_sc_hd/tracks.info``
    * - taps
-     - our own tap, at most 14 um apart in each row
+     - our own tap, by tapcell at a distance of 14 um: 27.6 um apart in each row, offset by half
+       in the next, so that every cell lies within 14 um of a tap
    * - power
      - met1 rails on the rows at the template's rail width (0.48 um), met4 straps 1.6 um wide at a
        27.14 um pitch
@@ -170,10 +171,10 @@ proof (``tests/test_block_synthesis.py``).
 Results
 -------
 
-Figures from ``make block`` at commit 701570a (2026-12-20), from ``place.log`` and from
-``python -m sarto.block.router_log build/block/<template>/route.log``. The router's CPU time is
-its own figure in whole seconds. It is the only figure that moved between runs: T took 4 to 5 s
-and S 9 to 12 s over four runs on the 8-core machine, the longer ones with other jobs running.
+Figures of ``block/study.sh -j 1 build/quiet-after s t 70`` at commit 92d1f68 (2026-12-20), one
+run at a time on an otherwise idle 8-core machine, from ``place.log`` and from ``python -m
+sarto.block.router_log``. The router's CPU time is its own figure in whole seconds, and it moves
+with the machine's load (review row Z7).
 
 .. list-table::
    :header-rows: 1
@@ -200,37 +201,215 @@ and S 9 to 12 s over four runs on the 8-core machine, the longer ones with other
      - 0
      - 0
    * - violations after iteration 0
-     - 19
-     - 47
+     - 6
+     - 8
    * - violations after the last iteration
-     - 0 (iteration 2)
-     - 0 (iteration 3)
+     - 0 (iteration 1)
+     - 0 (iteration 1)
    * - detailed router CPU (s)
-     - 4
-     - 9
+     - 3
+     - 3
    * - wire on met1 (um)
-     - 2,402
-     - 694
+     - 2,465
+     - 1,404
    * - wire on met2 (um)
-     - 2,974
-     - 1,952
+     - 2,864
+     - 2,196
    * - wire on met3 (um)
-     - 817 (13 %)
-     - 997 (27 %)
+     - 699 (12 %)
+     - 386 (10 %)
    * - wire on li1, met4 and met5 (um)
      - 0
      - 0
 
 Both blocks route clean, and ``signoff run`` passes the routed check on each: every row cell is
-used as drawn, Magic's and KLayout's DRC find nothing and LVS matches 2,262 devices. On S, the
-router starts from more than twice the violations of T and spends more than twice the CPU time,
-and a quarter of its wire goes to met3. The issue "The router's cost of our cells beside the
-kit's, and the cell changes that lower it" takes this further, with the same block on the kit's
-cells.
+used as drawn, Magic's and KLayout's DRC find nothing and LVS matches 2,262 devices.
+
+Router cost beside the kit
+--------------------------
+
+The same block on the kit's cells (``make block-hd``) is the measure of what our cells cost the
+router. We routed it beside three states of our libraries, each with the flow, seed and
+settings of commit 92d1f68:
+
+- before: the cells and LEF of commit d1d079d;
+- supply pins: the LEF writer of 92d1f68 (li1 of VPWR and VGND in OBS, review row Z1) on the
+  cells of d1d079d, that is 92d1f68 with ``cells/xor2_4.stick``, ``cells/xnor2_4.stick`` and
+  ``sarto/layout/shapes.py`` of d1d079d;
+- after: commit 92d1f68, which also draws B of xor2_4 and xnor2_4 on a horizontal met1 track and
+  every met1 wire at the least width (rows Z2 and Z3, ``doc/xor2.rst``).
+
+At 70 %, one run at a time on an idle machine (``block/study.sh -j 1 ROOT s t hd 70`` in each
+state):
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - violations after iteration 0
+     - last iteration
+     - router CPU (s)
+     - met1 / met2 / met3 wire (um)
+     - met3 share
+   * - kit
+     - 8
+     - 2
+     - 4
+     - 1,855 / 2,951 / 625
+     - 12 %
+   * - S before
+     - 47
+     - 3
+     - 28
+     - 694 / 1,952 / 997
+     - 27 %
+   * - S supply pins
+     - 47
+     - 3
+     - 7
+     - 694 / 1,952 / 997
+     - 27 %
+   * - S after
+     - 8
+     - 1
+     - 3
+     - 1,404 / 2,196 / 386
+     - 10 %
+   * - T before
+     - 19
+     - 2
+     - 14
+     - 2,402 / 2,974 / 817
+     - 13 %
+   * - T supply pins
+     - 19
+     - 2
+     - 4
+     - 2,402 / 2,974 / 817
+     - 13 %
+   * - T after
+     - 6
+     - 1
+     - 3
+     - 2,465 / 2,864 / 699
+     - 12 %
+
+Every run ends with no pin-access failure and no violation. The supply pins alone cut the
+router's time by a factor of 3.5 to 4 on both templates, and the same wire comes out. B's met1
+on its track then takes the first violations of S from 47 to 8 and of T from 19 to 6, and S's
+met3 wire falls from 997 to 386 um while its met1 wire doubles, since track 2 of both XOR cells
+is open again (``doc/met1_tracks.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - target (kit block at 70 %)
+     - S after
+     - T after
+   * - violations after iteration 0 at most the kit's 8
+     - 8, met
+     - 6, met
+   * - router CPU within 1.5 times the kit's 4 s
+     - 3 s, met
+     - 3 s, met
+   * - met3 share within twice the kit's 12 %
+     - 10 %, met
+     - 12 %, met
+   * - clean at 85 %
+     - not a target on S
+     - not met, placement fails (below)
+
+Higher utilisation
+~~~~~~~~~~~~~~~~~~
+
+``block/study.sh -j 2 ROOT s t 70 75 80 85`` in each state, and ``hd`` in the first, with three
+states' runs side by side on the machine, so the CPU figures of this table are not comparable
+with the one above. A dash is a run whose detailed placement failed (DPL-0036), with the number
+of instances it could not place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - 70 %
+     - 75 %
+     - 80 %
+     - 85 %
+   * - kit
+     - clean, 8 first violations
+     - \- (27)
+     - \- (32)
+     - \- (40)
+   * - S before
+     - clean, 47
+     - clean, 63
+     - \- (14)
+     - \- (23)
+   * - S after
+     - clean, 8
+     - clean, 17
+     - \- (15)
+     - \- (27)
+   * - T before
+     - clean, 19
+     - \- (5)
+     - \- (19)
+     - \- (30)
+   * - T after
+     - clean, 6
+     - clean, 14
+     - \- (15)
+     - \- (25)
+
+The highest clean utilisation is 70 % on the kit's cells and 75 % on S and on T, so the T
+block misses its target of 85 % (pending ``sarto:block:t_utilisation_85``). Every instance that
+detailed placement gives up is an xor2_4 or xnor2_4, the widest cells. ``tapcell`` at a
+distance of 14 um stands a tap every 27.6 um in a row and offsets the next row by half, so each
+row is cut into segments of 60 sites with shorter ones at its ends. The kit's xor2_4 and
+xnor2_4 are 22 sites wide and only two fit a segment, with 16 sites left over, so the kit block
+fails from 75 % on. Ours are 14 and 16 sites. A count of the segments of each floorplan, made
+once for this study from the placed taps and not kept as a tool, found no packing of our cells
+at 85 % on S or T, and a packing at 80 % that the placer's search does not reach. T at 75 %
+failed before and placed after, where only the pins changed, so T's limit lies at the edge of
+the placer's search. The instance counts are those of these runs: a second set of the same
+runs, made while the flow was written, gave counts up to 4 apart at 75 to 85 %.
+
+Two remedies that a block designer would try, in ``block/study.sh`` runs on the cells of
+92d1f68:
+
+.. list-table::
+   :header-rows: 1
+
+   * - try
+     - 75 %
+     - 80 %
+     - 85 %
+   * - taps at 15 um (``BLOCK_TAP_DISTANCE=15``), the most that sign-off's 15 um from a cell to
+       a tap allows
+     - T clean (17 first violations); S and kit fail
+     - S, T and kit fail
+     - S, T and kit fail
+   * - one site of padding on each side of every cell (``BLOCK_PADDING=1``)
+     - S, T and kit fail
+     - S, T and kit fail
+     - not run
+
+Longer segments did not rescue 80 % or 85 %, and padding takes room that these utilisations do
+not have. The block at 85 % on T needs a narrower XOR cell or another placement of the taps;
+neither is part of this study.
+
+Pin access before and after
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python -m sarto.access.checker`` on the committed LEF of d1d079d and on the LEF of 92d1f68
+counts the same points for every pin, except A of xor2_4 and xnor2_4 on S, which rise from 3 to
+4 because the met1 on n:0 is now 0.14 um wide. The least counts hold: 2 on S (inv_4 A) and 4
+on T.
 
 Not checked
 -----------
 
 Sign-off's routed check does not judge the block's timing, antennas or density, and this flow has
-no timing constraints. The fill is the tap cell until the fill cell is built (pending
+no timing constraints. No sign-off judges the kit block or the study's runs at other utilisations
+and tap distances. The fill is the tap cell until the fill cell is built (pending
 ``sarto:cell:fill``).

@@ -3,8 +3,8 @@ Design review
 
 The first table holds the findings of the review of the plan (R1 to R9) and the cases of the
 second review (C1 and C2). The next tables hold the review of template T (V1 to V15), the
-review of the characteriser (W1 to W19), what a failed build leaves (X1 to X12) and the block of
-the central cells (Y1 to Y10). Each row
+review of the characteriser (W1 to W19), what a failed build leaves (X1 to X12), the block of
+the central cells (Y1 to Y10) and the router's cost of our cells beside the kit's (Z1 to Z8). Each row
 names the test or run that covers it. A part that is not built yet points at its row in
 ``signoff/pending``.
 
@@ -724,3 +724,79 @@ Block of the central cells
      - degrades a result
      - ``make block-<template>`` empties its run folder first.
      - ``test_a_block_run_empties_its_folder_before_anything_else``.
+
+Router cost beside the kit
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 30
+
+   * - case
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - Z1
+     - Magic's LEF put the li1 rails and li1 straps inside VPWR and VGND, where the kit keeps them
+       in OBS. On the same routes, the S block's detailed router took 32 s of CPU against 9 s with
+       the kit's form.
+     - degrades a result
+     - ``sarto.views.lef`` rewrites Magic's LEF with only met1 (and the tap's well) in the supply
+       pins and their li1 in OBS.
+     - ``tests/test_lef_writer.py``, ``test_no_committed_supply_pin_holds_li1``, and the study in
+       ``doc/block.rst``.
+   * - Z2
+     - B of xor2_4 and xnor2_4 ran over met1 on p:2 with two legs down to the gate pads. Each leg
+       ended 0.125 um from a wire on the track below, under m1.2, which spoilt that track across
+       the cell and held most of the first violations of the S block (47 on S, 19 on T).
+     - degrades a result
+     - B rises on li1 to p:0 at both gates and a horizontal met1 on p:0 joins the risers; the OAI
+       output moves to p:1. The first violations fell to 8 on S and 6 on T, against the kit's 8.
+     - ``test_a_line_end_0135_from_the_next_wire_spoils_that_track``,
+       ``test_no_committed_cell_spoils_a_met1_track``, and the study.
+   * - Z3
+     - Met1 wires were drawn as wide as a via pad (0.23 um), which leaves 0.11 um to a router's via
+       pad on the next track, under m1.2.
+     - degrades a result
+     - Met1 wires take the least width (0.14 um, m1.1), with pads only at their mcons, as the kit
+       draws them. A of xor2_4 and xnor2_4 on S gained an access point (3 to 4).
+     - ``test_a_pad_on_a_track_leaves_both_neighbouring_tracks_open``, and
+       ``doc/pin_access_s_t.rst``.
+   * - Z4
+     - The LEF cuts a via pad and its wire into separate rectangles, so a track count by rectangle
+       called a track spoilt by a sliver of the pad that lies on it.
+     - minor
+     - The count joins touching rectangles into one shape before it asks whether a shape lies on
+       a track.
+     - ``test_a_pad_that_the_lef_cuts_into_pieces_is_one_shape_on_its_track``.
+   * - Z5
+     - Yosys cannot read the kit's Verilog models, which use pullups, pulldowns and UDPs, so the
+       kit block could not be proved with the models of our flow.
+     - blocks a requirement
+     - The proof reads a model file ending in ``.lib`` with ``read_liberty``, which builds each
+       kit cell from its Liberty function.
+     - The four kit cases of ``tests/test_block_synthesis.py``, among them one xor2_4 turned into
+       an xnor2_4.
+   * - Z6
+     - Detailed placement fails (DPL-0036) at 75 % and above on the kit's cells and at 80 and
+       85 % on S and on T. ``tapcell`` at 14 um cuts every row into segments of 60 sites
+       (27.6 um), shorter at the row ends, and the failed instances are all xor2_4 and xnor2_4,
+       the widest cells.
+     - degrades a result
+     - None in the cells. Taps at 15 um and one site of padding were tried, and neither placed a
+       failed utilisation. The T block at 85 % stays open (pending
+       ``sarto:block:t_utilisation_85``).
+     - ``block/study.sh`` runs in ``doc/block.rst``, Router cost beside the kit.
+   * - Z7
+     - The router's CPU time moves with the machine's load: the same S routes took 9 to 35 s.
+     - minor
+     - The study compares figures of runs made one at a time on an idle machine, and says which.
+     - The study in ``doc/block.rst``.
+   * - Z8
+     - The Makefile and the block note said that taps stand at most 14 um apart in a row, where
+       ``tapcell -distance 14`` sets them 27.6 um apart and offsets the next row by half.
+     - minor
+     - The comment and the note now say so.
+     - Reading the placed taps of a run.
+

@@ -78,3 +78,27 @@ Limits of the count
        (``tests/test_access_probe.py``, pending ``sarto:access:own_mcons``).
    * - A pin drawn only on met1 has no li1, so it has no points.
      - The kit's sky130_fd_sc_hd__xor2_4 X counts 0, though a router reaches it on met1.
+
+Supply pins
+-----------
+
+The LEF writer (``sarto.views.lef``) puts only the met1 rail, and the well on the tap, in the
+VPWR and VGND pins. The li1 rail and every li1 strap of the supply nets go into OBS, as the kit
+writes its cells. With li1 inside the supply pins, the detailed router of the block took about
+five times as long over the same routes. The access count reads li1 of signal pins only, so the
+move leaves it unchanged.
+
+Open met1 tracks
+----------------
+
+A pin is only as reachable as the met1 around it. ``python -m sarto.access.tracks`` reads the
+same LEF and lists, for each cell, the horizontal met1 tracks (y = 0.17 + 0.34 k um) on which a
+wire of least met1 width crosses the whole cell at m1.2 from every met1 shape of the cell. A
+track is spoilt when a shape comes within m1.2 of its wire without lying on it, as a line end
+between two tracks does. The rectangles that the LEF cuts one shape into are joined first.
+``make views`` writes ``doc/met1_tracks.rst`` for S, T and the kit's cells of the same
+functions, and ``tests/test_met1_tracks.py`` requires that no committed cell spoils a track.
+
+Every cell of S and T leaves every inner track open except xor2_4 and xnor2_4, whose two met1
+wires lie on n:0 and p:0 (``doc/xor2.rst``). The kit's xor2_4 and xnor2_4 likewise give up one
+or two tracks to their own met1.

@@ -32,11 +32,28 @@ the OAI's last strip holds its pull-down node. S has a single gate-contact row, 
 input reaches two gates and the NAND output a third, so their spans on that row would cross:
 
 - A joins its two gates on li1 on n:1, under the core. Its pin is that wire.
-- B joins its two gates over met1 on p:2 that drops onto both gate pads. Its pin is a short
-  li1 riser at the NAND's B gate, moved onto the access grid.
+- B rises on li1 from each of its two gate pads to p:0, and a met1 wire on p:0 joins the two
+  risers. Its pin is an li1 wire on p:0 from the NAND's A gate to its B gate, so that the
+  pin's access points lie on p:0, one of them on B's own mcon and the others 0.46 um or more
+  from it.
 - The NAND output leaves the core on li1 on p:1 and drops onto the OAI's third gate.
 - The OAI pull-down node joins its two strips over met1 on n:0.
-- The OAI output runs on p:0 to the break and drops to the contact row of the next inverter.
+- The OAI output runs on p:1 to the break and drops to the contact row of the next inverter.
+
+The two met1 wires are the only met1 of the cell besides the rails. Both are horizontal, on a
+met1 track, of the least met1 width (0.14 um), with 0.29 x 0.23 um pads at their mcons, as the
+kit draws its own in-cell met1. So each leaves the tracks beside it open to a router wire, and
+the cell keeps tracks 2, 3, 5 and 6 of S and 2 to 7 and 9 to 13 of T free across its width
+(``doc/met1_tracks.rst``).
+
+Neither net can move to li1 on S. The pull-down node sits on both sides of the OAI output's
+strip, whose li1 must climb to the P row. Below the strip there is no li1 track: n:0 would cross
+the strip's contacts, because S's N diffusion ends at 0.885 um. B's two gates lie on either side
+of the NAND output's and A's contacts, on S's single contact row, and every li1 path around them
+crosses a VPWR strip's bar, A's wire on n:1, or the OAI output on its way up. An earlier layout
+took B over met1 on p:2 with two vertical legs down to the gate pads. Each leg ended 0.125 um
+from a wire on the next track below, under met1 spacing, which spoilt that track across the
+cell and left most of the router's first violations of the S block on those legs.
 
 Beside the kit
 --------------
@@ -56,7 +73,7 @@ bench of ``signoff run signoff/sarto_s.toml`` on the committed LEF.
      - 6.44
      - 17.52
      - 18
-     - A 3, B 3, X 6
+     - A 4, B 3, X 6
    * - sky130_fd_sc_hd__xor2_4
      - 10.12
      - 27.53
@@ -66,7 +83,7 @@ bench of ``signoff run signoff/sarto_s.toml`` on the committed LEF.
      - 7.36
      - 20.02
      - 20
-     - A 3, B 3, Y 6
+     - A 4, B 3, Y 6
    * - sky130_fd_sc_hd__xnor2_4
      - 10.12
      - 27.53

@@ -36,11 +36,17 @@ def probe_errors(template, cell, pin_name, tmp_path):
     return errors
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the checker reads the LEF, which carries no "
-                                       "mcon, so it counts a point one track from the pin's own mcon "
-                                       "(ct.2): B of xor2_4 and xnor2_4")
+# A probe's lone pad is under m1.6, which the count accepts because the router's wire adds the
+# area (doc/pin_access.rst), so that error alone does not refuse a point.
+ACCEPTED = "(met1.6)"
+OWN_MCONS_ON_S = pytest.mark.xfail(strict=True, reason="listed miss: the checker reads the LEF, which "
+                                   "carries no mcon, so it counts a point one track from the pin's own "
+                                   "mcon (ct.2): B of xor2_4 and xnor2_4 on S")
+
+
 @pytest.mark.parametrize("cell", ["xor2_4", "xnor2_4"])
-@pytest.mark.parametrize("template", ["s", "t"])
+@pytest.mark.parametrize("template", [pytest.param("s", marks=OWN_MCONS_ON_S), "t"])
 def test_counted_points_hold_ct_2_to_the_pins_own_mcons(template, cell, tmp_path):
     errors = probe_errors(template, cell, "B", tmp_path)
-    assert {point: found for point, found in errors.items() if found} == {}
+    refused = {point: [error for error in found if ACCEPTED not in error] for point, found in errors.items()}
+    assert {point: found for point, found in refused.items() if found} == {}

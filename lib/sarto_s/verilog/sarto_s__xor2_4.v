@@ -42,10 +42,10 @@ module sarto_s__xor2_4 (
     assign X = A ^ B;
 
     specify
-        if (~B) (A +=> X) = (0.196, 0.328);
-        if (B) (A -=> X) = (0.294, 0.278);
+        if (~B) (A +=> X) = (0.196, 0.329);
+        if (B) (A -=> X) = (0.290, 0.273);
         if (~A) (B +=> X) = (0.217, 0.351);
-        if (A) (B -=> X) = (0.297, 0.279);
+        if (A) (B -=> X) = (0.291, 0.274);
     endspecify
 
 endmodule

@@ -42,9 +42,9 @@ module sarto_t__xnor2_4 (
     assign Y = ~(A ^ B);
 
     specify
-        if (B) (A +=> Y) = (0.258, 0.297);
+        if (B) (A +=> Y) = (0.253, 0.293);
         if (~B) (A -=> Y) = (0.255, 0.202);
-        if (A) (B +=> Y) = (0.260, 0.300);
+        if (A) (B +=> Y) = (0.255, 0.295);
         if (~A) (B -=> Y) = (0.276, 0.224);
     endspecify
 

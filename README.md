@@ -28,7 +28,7 @@ OpenROAD flow (`doc/block.rst`). Sign-off judges that block's GDS in its routed 
 | `make block-hd` | the same block through the same recipe on the kit's xor2_4, xnor2_4, inv_4 and conb_1, proved on the functions of the kit's Liberty, into `build/block/hd/`; a reference run that sign-off does not judge |
 | `block/study.sh [-j N] ROOT ITEM...` | runs `make block-<library>` for each library (`s`, `t`, `hd`) and utilisation given, each in `ROOT/<library>-<utilisation>/`, at most two at once unless `-j` gives another count, with every `NAME=VALUE` item as a make setting (for example `BLOCK_PADDING=1`), then prints a line for each run: the router's figures, or the failed step and the first error in its log |
 | `make check` | the same set-up, then in this order: the build and characterisation of S and of T, the block on S and on T, the block on the kit's cells, the tests, `make sizing-check`, `signoff run` on S and on T, hd_ref's characterisation and its `signoff run`; a summary of every part comes last |
-| `make views` | copies the built LEF, CDL, Liberty, Verilog, T's site LEF and the build record over the committed ones in `lib/`, and writes `doc/pin_access_s_t.rst` and the datasheets in `doc/datasheets/` |
+| `make views` | copies the built LEF, CDL, Liberty, Verilog, T's site LEF and the build record over the committed ones in `lib/`, and writes `doc/pin_access_s_t.rst`, the open met1 tracks of each cell in `doc/met1_tracks.rst` and the datasheets in `doc/datasheets/` |
 | `make lib-hd_ref` | characterises the kit's xor2_4, xnor2_4 and xor3_4 on their extracted layout with our characteriser; `make signoff` runs it before the hd_ref configuration |
 | `make hd_ref-report` | writes `doc/characterisation_report.rst` from the last sign-off run of hd_ref |
 | `make sizing` | the sizer's calibration and sweep on S and on T: rewrites `sizes/`, each record, `doc/sizing_<template>.rst` and the side-by-side `doc/sizing_s_t.rst`, then the views (the sweeps that made the committed records, `sizes/s/sizing.toml` of 2026-12-20 13:50 UTC and `sizes/t/sizing.toml` of 13:50 UTC, took S 21 s of wall time and 1.4 CPU minutes, T 32 s and 3.0 CPU minutes, with `JOBS=8`) |
@@ -98,7 +98,7 @@ The package has one folder for each step of the flow. These modules have a comma
 own (`python -m MODULE --help`): `sarto.build`, `sarto.netlists.netlist`,
 `sarto.views.verilog`, `sarto.sizing.sizer`, `sarto.characterisation.characterise`,
 `sarto.characterisation.reference_report`, `sarto.views.copy`, `sarto.views.datasheet`,
-`sarto.access.checker`, `sarto.access.compare`, `sarto.block.router_log` and `sarto.block.bench`.
+`sarto.access.checker`, `sarto.access.compare`, `sarto.access.tracks`, `sarto.block.router_log` and `sarto.block.bench`.
 
 | folder | holds |
 | --- | --- |
@@ -106,7 +106,7 @@ own (`python -m MODULE --help`): `sarto.build`, `sarto.netlists.netlist`,
 | `sarto/netlists/` | the CDL writer, the Hdl21 binding and its stand-in, and the gate netlists that the cell modules share |
 | `sarto/sizing/` | the sizer (logical effort, stage count, ngspice decks, report) and the reader of the sizes files |
 | `sarto/characterisation/` | the characteriser (arcs, decks, tables), the Liberty writer and reader, and the report against the kit |
-| `sarto/views/` | Verilog models and their specify blocks, T's site LEF, the datasheets, and the copy of a clean build into `lib/` |
-| `sarto/access/` | the pin-access checker and the comparison of S, T and the kit |
+| `sarto/views/` | the cell LEF (Magic's, with the supply pins' li1 in OBS), Verilog models and their specify blocks, T's site LEF, the datasheets, and the copy of a clean build into `lib/` |
+| `sarto/access/` | the pin-access checker, the comparison of S, T and the kit, and the count of the met1 tracks that each cell leaves open |
 | `sarto/block/` | the reader of the detailed router's log, the reader of a placed DEF's cells, and the block bench of sign-off (`sarto.block.bench`) |
 | `sarto/` | the build of one template (`sarto.build`), the cell table, the ngspice runner, and the units, provenance and reStructuredText helpers that every step shares |

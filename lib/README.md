@@ -6,7 +6,7 @@ must not be edited by hand.
 
 | folder | holds |
 | --- | --- |
-| `sarto_s/lef/`, `sarto_t/lef/` | one abstract LEF per cell (size, site and pins), which defines no layer or site |
+| `sarto_s/lef/`, `sarto_t/lef/` | one abstract LEF per cell (size, site and pins), which defines no layer or site; VPWR and VGND hold the met1 rail alone and their li1 is in OBS, as in the kit's cells |
 | `sarto_t/tlef/` | `sarto_t.tlef`, which holds only the SITE `sarto_t` (0.46 by 5.10 um) |
 | `sarto_s/lib/`, `sarto_t/lib/` | Liberty, one file per corner, named by the corner (`tt_025C_1v80`, `ss_100C_1v60`) |
 | `sarto_s/verilog/`, `sarto_t/verilog/` | one Verilog model per cell, with `specify` delays from the tt Liberty and power pins under `USE_POWER_PINS` |
