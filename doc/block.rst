@@ -171,7 +171,7 @@ proof (``tests/test_block_synthesis.py``).
 Results
 -------
 
-Figures of ``block/study.sh -j 1 build/quiet-after s t 70`` at commit 92d1f68 (2026-12-20), one
+Figures of ``block/study.sh -j 1 build/quiet-after s t 70`` at commit b440e32 (2026-12-20), one
 run at a time on an otherwise idle 8-core machine, from ``place.log`` and from ``python -m
 sarto.block.router_log``. The router's CPU time is its own figure in whole seconds, and it moves
 with the machine's load (review row Z7).
@@ -183,61 +183,64 @@ with the machine's load (review row Z7).
      - T
      - S
    * - rows
-     - 18 of 203 sites
-     - 25 of 148 sites
+     - 17 of 197 sites
+     - 24 of 144 sites
    * - die (um)
-     - 103.01 x 114.21
-     - 77.71 x 79.39
+     - 100.00 x 111.20
+     - 75.51 x 77.19
    * - core area (um2)
-     - 8,572
-     - 4,629
+     - 7,857
+     - 4,324
    * - utilisation of the logic cells
-     - 71.9 %
-     - 71.0 %
-   * - utilisation with the 60 and 54 taps
      - 73.5 %
-     - 72.4 %
+     - 71.2 %
+   * - utilisation with the 57 and 52 taps
+     - 75.2 %
+     - 72.7 %
    * - pin-access failures
      - 0
      - 0
    * - violations after iteration 0
-     - 6
-     - 8
+     - 3
+     - 7
    * - violations after the last iteration
      - 0 (iteration 1)
      - 0 (iteration 1)
    * - detailed router CPU (s)
-     - 3
-     - 3
+     - 5
+     - 4
    * - wire on met1 (um)
-     - 2,465
-     - 1,404
+     - 2,229
+     - 1,295
    * - wire on met2 (um)
-     - 2,864
-     - 2,196
+     - 2,830
+     - 2,018
    * - wire on met3 (um)
-     - 699 (12 %)
-     - 386 (10 %)
+     - 580 (10 %)
+     - 371 (10 %)
    * - wire on li1, met4 and met5 (um)
      - 0
      - 0
 
 Both blocks route clean, and ``signoff run`` passes the routed check on each: every row cell is
-used as drawn, Magic's and KLayout's DRC find nothing and LVS matches 2,262 devices.
+used as drawn, Magic's and KLayout's DRC find nothing and LVS matches the block.
 
 Router cost beside the kit
 --------------------------
 
 The same block on the kit's cells (``make block-hd``) is the measure of what our cells cost the
 router. We routed it beside three states of our libraries, each with the flow, seed and
-settings of commit 92d1f68:
+settings of commit 7382280, which b440e32 keeps:
 
 - before: the cells and LEF of commit d1d079d;
 - supply pins: the LEF writer of 92d1f68 (li1 of VPWR and VGND in OBS, review row Z1) on the
   cells of d1d079d, that is 92d1f68 with ``cells/xor2_4.stick``, ``cells/xnor2_4.stick`` and
   ``sarto/layout/shapes.py`` of d1d079d;
-- after: commit 92d1f68, which also draws B of xor2_4 and xnor2_4 on a horizontal met1 track and
-  every met1 wire at the least width (rows Z2 and Z3, ``doc/xor2.rst``).
+- after: commit b440e32, which also draws B of xor2_4 and xnor2_4 on a horizontal met1 track
+  with its pin on p:0, and every met1 wire at the least width (rows Z2, Z3 and Z9,
+  ``doc/xor2.rst``). xor2_4 is one site narrower (13 sites) and xnor2_4 too (15 sites).
+
+The kit block and the first two states ran at 92d1f68 or 7382280, before B's pin moved.
 
 At 70 %, one run at a time on an idle machine (``block/study.sh -j 1 ROOT s t hd 70`` in each
 state):
@@ -270,10 +273,10 @@ state):
      - 694 / 1,952 / 997
      - 27 %
    * - S after
-     - 8
+     - 7
      - 1
-     - 3
-     - 1,404 / 2,196 / 386
+     - 4
+     - 1,295 / 2,018 / 371
      - 10 %
    * - T before
      - 19
@@ -288,17 +291,19 @@ state):
      - 2,402 / 2,974 / 817
      - 13 %
    * - T after
-     - 6
-     - 1
      - 3
-     - 2,465 / 2,864 / 699
-     - 12 %
+     - 1
+     - 5
+     - 2,229 / 2,830 / 580
+     - 10 %
 
 Every run ends with no pin-access failure and no violation. The supply pins alone cut the
 router's time by a factor of 3.5 to 4 on both templates, and the same wire comes out. B's met1
-on its track then takes the first violations of S from 47 to 8 and of T from 19 to 6, and S's
-met3 wire falls from 997 to 386 um while its met1 wire doubles, since track 2 of both XOR cells
-is open again (``doc/met1_tracks.rst``).
+on its track then takes the first violations of S from 47 to 7 and of T from 19 to 3, and S's
+met3 wire falls from 997 to 371 um while its met1 wire nearly doubles, since track 2 of both XOR
+cells is open again (``doc/met1_tracks.rst``). The router's CPU time is counted in whole
+seconds, and T after took 4 to 5 s over three runs of the same routes, so its margin to 1.5
+times the kit's is one second.
 
 .. list-table::
    :header-rows: 1
@@ -307,14 +312,14 @@ is open again (``doc/met1_tracks.rst``).
      - S after
      - T after
    * - violations after iteration 0 at most the kit's 8
-     - 8, met
-     - 6, met
+     - 7, met
+     - 3, met
    * - router CPU within 1.5 times the kit's 4 s
-     - 3 s, met
-     - 3 s, met
+     - 4 s, met
+     - 5 s, met
    * - met3 share within twice the kit's 12 %
      - 10 %, met
-     - 12 %, met
+     - 10 %, met
    * - clean at 85 %
      - not a target on S
      - not met, placement fails (below)
@@ -322,10 +327,10 @@ is open again (``doc/met1_tracks.rst``).
 Higher utilisation
 ~~~~~~~~~~~~~~~~~~
 
-``block/study.sh -j 2 ROOT s t 70 75 80 85`` in each state, and ``hd`` in the first, with three
-states' runs side by side on the machine, so the CPU figures of this table are not comparable
-with the one above. A dash is a run whose detailed placement failed (DPL-0036), with the number
-of instances it could not place.
+``block/study.sh -j 2 ROOT s t 70 75 80 85`` in each state, and ``hd`` with the first. The
+before and supply-pin states ran side by side with the kit's runs, and the after state later on
+its own. A dash is a run whose detailed placement failed (DPL-0036), with the number of
+instances that it could not place.
 
 .. list-table::
    :header-rows: 1
@@ -346,9 +351,9 @@ of instances it could not place.
      - \- (14)
      - \- (23)
    * - S after
-     - clean, 8
-     - clean, 17
-     - \- (15)
+     - clean, 7
+     - clean, 12
+     - \- (9)
      - \- (27)
    * - T before
      - clean, 19
@@ -356,26 +361,28 @@ of instances it could not place.
      - \- (19)
      - \- (30)
    * - T after
-     - clean, 6
-     - clean, 14
-     - \- (15)
-     - \- (25)
+     - clean, 3
+     - clean, 7
+     - \- (5)
+     - \- (5)
 
 The highest clean utilisation is 70 % on the kit's cells and 75 % on S and on T, so the T
 block misses its target of 85 % (pending ``sarto:block:t_utilisation_85``). Every instance that
-detailed placement gives up is an xor2_4 or xnor2_4, the widest cells. ``tapcell`` at a
-distance of 14 um stands a tap every 27.6 um in a row and offsets the next row by half, so each
-row is cut into segments of 60 sites with shorter ones at its ends. The kit's xor2_4 and
-xnor2_4 are 22 sites wide and only two fit a segment, with 16 sites left over, so the kit block
-fails from 75 % on. Ours are 14 and 16 sites. A count of the segments of each floorplan, made
-once for this study from the placed taps and not kept as a tool, found no packing of our cells
-at 85 % on S or T, and a packing at 80 % that the placer's search does not reach. T at 75 %
-failed before and placed after, where only the pins changed, so T's limit lies at the edge of
-the placer's search. The instance counts are those of these runs: a second set of the same
-runs, made while the flow was written, gave counts up to 4 apart at 75 to 85 %.
+detailed placement gives up is an xor2_4 or xnor2_4, the widest cells, and at 85 % on T after,
+all are xnor2_4. ``tapcell`` at a distance of 14 um stands a tap every 27.6 um in a row and
+offsets the next row by half, so each row is cut into segments of 60 sites with shorter ones at
+its ends. The kit's xor2_4 and xnor2_4 are 22 sites wide and only two fit a segment, with 16
+sites left over, so the kit block fails from 75 % on. Ours are now 13 and 15 sites. For the
+cells of d1d079d (14 and 16 sites), a count of the segments of each floorplan, made once for
+this study from the placed taps and not kept as a tool, found no packing at 85 % on S or T and a
+packing at 80 % that the placer's search does not reach. T at 75 % failed before and places
+after. The counts of unplaced instances are those of these runs. At the edge they are not
+repeatable: T after at 85 % left 5 in the study's run and 6 in two further runs of
+``make block-t BLOCK_UTILISATION=85``, and the runs of the flow as it was being written gave
+counts up to 4 apart from the before column.
 
 Two remedies that a block designer would try, in ``block/study.sh`` runs on the cells of
-92d1f68:
+b440e32 and, for the kit, of 92d1f68:
 
 .. list-table::
    :header-rows: 1
@@ -386,25 +393,55 @@ Two remedies that a block designer would try, in ``block/study.sh`` runs on the 
      - 85 %
    * - taps at 15 um (``BLOCK_TAP_DISTANCE=15``), the most that sign-off's 15 um from a cell to
        a tap allows
-     - T clean (17 first violations); S and kit fail
-     - S, T and kit fail
-     - S, T and kit fail
+     - T clean (8 first violations); S (8) and kit (27) fail
+     - S (16), T (4) and kit (31) fail
+     - S (9), T (6) and kit (32) fail
    * - one site of padding on each side of every cell (``BLOCK_PADDING=1``)
-     - S, T and kit fail
-     - S, T and kit fail
+     - S (28), T (29) and kit (39) fail
+     - S (47), T (39) and kit (45) fail
      - not run
 
-Longer segments did not rescue 80 % or 85 %, and padding takes room that these utilisations do
-not have. The block at 85 % on T needs a narrower XOR cell or another placement of the taps;
-neither is part of this study.
+Longer segments left fewer cells unplaced on T but placed no utilisation that failed with taps
+at 14 um, and padding takes room that these utilisations do not have. Four more tries on T at
+85 %, from a copy of ``block/place.tcl`` that is not kept, changed the global placement's target
+density (the utilisation plus 0 or 10 % in place of 5 %) and the aspect ratio (0.5 or 2), and
+each left 9 to 12 xnor2_4 unplaced. The block at 85 % on T needs a narrower XOR cell or another
+placement of the taps, and neither is part of this study.
 
 Pin access before and after
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``python -m sarto.access.checker`` on the committed LEF of d1d079d and on the LEF of 92d1f68
-counts the same points for every pin, except A of xor2_4 and xnor2_4 on S, which rise from 3 to
-4 because the met1 on n:0 is now 0.14 um wide. The least counts hold: 2 on S (inv_4 A) and 4
-on T.
+``python -m sarto.access.checker`` on the committed LEF of d1d079d, of 92d1f68 and of b440e32:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - d1d079d S / T
+     - 92d1f68 S / T
+     - b440e32 S / T
+   * - A of xor2_4 and xnor2_4
+     - 3 / 4
+     - 4 / 4
+     - 4 / 4
+   * - B of xor2_4 and xnor2_4
+     - 3 / 5
+     - 3 / 5
+     - 4 / 4
+   * - every other pin
+     - equal in all three
+     - equal
+     - equal
+   * - least count
+     - 2 / 4
+     - 2 / 4
+     - 2 / 4
+
+A gains a point on S because the met1 on n:0 is now 0.14 um wide. B's pin moved to p:0 (review
+row Z9), which gives it one more point on S and one fewer on T. The least counts hold, at inv_4
+A on S and at several pins of 4 on T. A probe that draws a via at each counted point in Magic
+finds that B on S still counts two points that sit one track under B's own mcons, under ct.2,
+and keeps 2 without them; on T it finds none (pending ``sarto:access:own_mcons``).
 
 Not checked
 -----------

@@ -4,7 +4,7 @@ Design review
 The first table holds the findings of the review of the plan (R1 to R9) and the cases of the
 second review (C1 and C2). The next tables hold the review of template T (V1 to V15), the
 review of the characteriser (W1 to W19), what a failed build leaves (X1 to X12), the block of
-the central cells (Y1 to Y10) and the router's cost of our cells beside the kit's (Z1 to Z8). Each row
+the central cells (Y1 to Y10) and the router's cost of our cells beside the kit's (Z1 to Z9). Each row
 names the test or run that covers it. A part that is not built yet points at its row in
 ``signoff/pending``.
 
@@ -334,7 +334,8 @@ reviewers made are one row.
      - The pin-access count takes a point one track from the pin's own mcon, which a router's
        via cannot use (ct.2), because the LEF carries no cuts.
      - degrades a result
-     - None yet. Without such points B of xor2_4 and xnor2_4 keeps 2 on S and 4 on T.
+     - None in the count. Since B's pin moved onto p:0 (row Z9), B of xor2_4 and xnor2_4 keeps
+       2 points clear of its own mcons on S, and on T no counted point lies one track from one.
      - ``tests/test_access_probe.py`` (expected to fail, listed); pending
        ``sarto:access:own_mcons``.
    * - V13
@@ -752,7 +753,7 @@ Router cost beside the kit
        the cell and held most of the first violations of the S block (47 on S, 19 on T).
      - degrades a result
      - B rises on li1 to p:0 at both gates and a horizontal met1 on p:0 joins the risers; the OAI
-       output moves to p:1. The first violations fell to 8 on S and 6 on T, against the kit's 8.
+       output moves to p:1. The first violations fell to 7 on S and 3 on T, against the kit's 8.
      - ``test_a_line_end_0135_from_the_next_wire_spoils_that_track``,
        ``test_no_committed_cell_spoils_a_met1_track``, and the study.
    * - Z3
@@ -799,4 +800,16 @@ Router cost beside the kit
      - minor
      - The comment and the note now say so.
      - Reading the placed taps of a run.
-
+   * - Z9
+     - With B's met1 on p:0, B's pin was the riser at its NAND gate, whose mcon on p:0 lies one
+       track above the gate pad. A Magic probe of the counted points left one on S that a
+       router's via could use (ct.2), under the pin_access row's 2, and the pin column took a
+       site of its own for the access grid.
+     - degrades a result
+     - B's pin is an li1 wire on p:0 from the NAND's A gate to its B gate, with its points on p:0
+       on B's own mcon and 0.46 um from it. xor2_4 narrows from 6.44 to 5.98 um and xnor2_4
+       from 7.36 to 6.90 um.
+     - ``test_counted_points_hold_ct_2_to_the_pins_own_mcons``, which now passes on T and is
+       listed on S (pending ``sarto:access:own_mcons``). The probe's lone pad is under m1.6
+       (0.083 um2), which the count accepts because the router's wire adds the area, so the test
+       no longer refuses a point for that error alone; every other error still refuses it.

@@ -74,7 +74,8 @@ Limits of the count
      - A neighbour's met1 near the shared edge can take a point away in a block.
    * - The LEF carries no cuts, so a point one track from the pin's own mcon is counted,
        though a router's via there would sit 0.17 um from that mcon, under ct.2 (0.19 um).
-     - B of xor2_4 and xnor2_4 counts one point too many on S and on T
+     - B of xor2_4 and xnor2_4 counts two points too many on S, on its gate pads under its
+       mcons on p:0, and keeps 2 without them. On T the pads lie three tracks under the mcons
        (``tests/test_access_probe.py``, pending ``sarto:access:own_mcons``).
    * - A pin drawn only on met1 has no li1, so it has no points.
      - The kit's sky130_fd_sc_hd__xor2_4 X counts 0, though a router reaches it on met1.

@@ -70,20 +70,20 @@ bench of ``signoff run signoff/sarto_s.toml`` on the committed LEF.
      - fingers
      - access points per pin
    * - sarto_s__xor2_4
-     - 6.44
-     - 17.52
+     - 5.98
+     - 16.27
      - 18
-     - A 4, B 3, X 6
+     - A 4, B 4, X 6
    * - sky130_fd_sc_hd__xor2_4
      - 10.12
      - 27.53
      - 40
      - A 7, B 4, X 0 (met1 only)
    * - sarto_s__xnor2_4
-     - 7.36
-     - 20.02
+     - 6.90
+     - 18.77
      - 20
-     - A 4, B 3, Y 6
+     - A 4, B 4, Y 6
    * - sky130_fd_sc_hd__xnor2_4
      - 10.12
      - 27.53

@@ -155,28 +155,35 @@ def test_committed_report_begins_by_saying_it_is_generated_and_by_which_command(
 def test_xor2_4_b_on_t_matches_a_hand_count_of_grid_points():
     rules = load_rules()
     half = rules.mcon_size // 2
+    pitch = 460
 
-    # li1 of B: riser 1.525-1.695 up from 1.955 to 2.975, pads 1.445-1.775 and 3.335-3.665 at
-    # 1.785-1.955. Both ends of each run fall on grid rows (0.17 + 0.34 j) plus half a cut.
-    # riser and its pad at x = 1.61, the cut (ct.1) as wide as the riser: rows 1.87 to 2.89
-    riser = (2975 - half - (1785 + half)) // 340 + 1
-    # right pad at x = 3.45: row 1.87 alone
-    right_pad = (1955 - half - (1785 + half)) // 340 + 1
+    # li1 of B: the pin on p:0 from 0.595 to 1.265 at 2.805-2.975, a riser 1.095-1.265 and one
+    # 2.985-3.155, each under 0.17 + 2 x 0.085 wide off the grid column, and the gate pads
+    # 1.015-1.345 and 2.905-3.235 at 1.785-1.955. Every run's height holds one cut exactly.
+    def columns(low, high):
+        """Grid columns 0.23 + 0.46 i whose cut (ct.1) lies within low to high."""
+        first = -((230 - (low + half)) // pitch)
+        last = (high - half - 230) // pitch
+        return max(0, last - first + 1)
+
+    pin_on_p0 = columns(595, 1265)          # 0.69 and 1.15
+    risers = columns(1095, 1265) + columns(2985, 3155)
+    pads = columns(1015, 1345) + columns(2905, 3235)   # 1.15 and 2.99
     # refused by m1.2: none. The nearest met1 of another net is the OBS bar with its top at 0.625,
     # far under the lowest pad (long in y by m1.5).
     lowest_pad = 1870 - half - rules.met1_mcon_enclosure_end
     assert lowest_pad - 625 >= rules.met1_spacing
     refused = 0
 
-    assert (riser, right_pad) == (4, 1)
-    hand = riser + right_pad - refused
+    assert (pin_on_p0, risers, pads) == (2, 0, 2)
+    hand = pin_on_p0 + risers + pads - refused
 
     lef = REPO / "lib" / "sarto_t" / "lef" / "sarto_t__xor2_4.lef"
     macro = read_lef(lef)[0]
     points = access_points(macro, macro.pins["B"], Grid.from_template("t"), Via.from_rules())
-    assert sorted(points) == [(1610, 1870), (1610, 2210), (1610, 2550), (1610, 2890), (3450, 1870)]
+    assert sorted(points) == [(690, 2890), (1150, 1870), (1150, 2890), (2990, 1870)]
 
     arguments = committed_arguments()
     comparison = compare(arguments.s_lef, arguments.t_lef, arguments.kit_lef, arguments.kit_cells)
     row = next(row for row in comparison.rows if (row.cell, row.pin) == ("xor2_4", "B"))
-    assert row.t == hand == 5
+    assert row.t == hand == 4

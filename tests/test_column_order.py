@@ -37,10 +37,17 @@ def exchange_x(path, text, row, first, second):
 
 
 def exchange_columns(text, first, second):
+    """The stick with two column lines traded, and each horizontal wire from one to the other
+    turned round, so that it still runs left to right."""
     lines = text.splitlines(keepends=True)
     places = [index for label in (first, second) for index, line in enumerate(lines)
               if line.split()[:2] == ["gate", label]]
     lines[places[0]], lines[places[1]] = lines[places[1]], lines[places[0]]
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[:1] == ["wire"] and len(words) == 6 and {words[4], words[5]} == {first, second}:
+            words[4], words[5] = words[5], words[4]
+            lines[index] = " ".join(words) + "\n"
     return "".join(lines)
 
 
