@@ -300,7 +300,7 @@ state):
 Every run ends with no pin-access failure and no violation. The supply pins alone cut the
 router's time by a factor of 3.5 to 4 on both templates, and the same wire comes out. B's met1
 on its track then takes the first violations of S from 47 to 7 and of T from 19 to 3, and S's
-met3 wire falls from 997 to 371 um while its met1 wire nearly doubles, since track 2 of both XOR
+met3 wire falls from 997 to 371 um while its met1 wire nearly doubles, with track 2 of both XOR
 cells is open again (``doc/met1_tracks.rst``). The router's CPU time is counted in whole
 seconds, and T after took 4 to 5 s over three runs of the same routes, so its margin to 1.5
 times the kit's is one second.
