@@ -200,13 +200,18 @@ def render(comparison, command, builds):
 
 # COMMAND LINE
 
-def parser():
-    parser = argparse.ArgumentParser(prog="python -m sarto.access.compare",
-                                     description="Put the pin access of S, T and the kit side by side.")
+def add_lef_arguments(parser):
+    """The LEF files of S, T and the kit, and the kit's cells, which every side-by-side report reads."""
     parser.add_argument("--s-lef", nargs="+", type=Path, required=True, help="LEF files of our cells on S")
     parser.add_argument("--t-lef", nargs="+", type=Path, required=True, help="LEF files of our cells on T")
     parser.add_argument("--kit-lef", type=Path, required=True, help="the kit's library LEF")
     parser.add_argument("--kit-cells", nargs="+", required=True, help="kit MACROs to set beside ours")
+
+
+def parser():
+    parser = argparse.ArgumentParser(prog="python -m sarto.access.compare",
+                                     description="Put the pin access of S, T and the kit side by side.")
+    add_lef_arguments(parser)
     parser.add_argument("--s-build", type=Path, required=True, help="build record of the S LEF")
     parser.add_argument("--t-build", type=Path, required=True, help="build record of the T LEF")
     parser.add_argument("--out", type=Path, help="reStructuredText report to write (default: standard output)")

@@ -16,7 +16,7 @@ from ..layout import rules as rule_table
 from ..layout import template as row_template
 from ..rst import command, list_table
 from .checker import AccessError, Rect, pick_kit_cells, read_macros
-from .compare import shown_files, shown_path
+from .compare import add_lef_arguments, shown_files, shown_path
 
 
 @dataclass(frozen=True)
@@ -153,10 +153,7 @@ def render(libraries, command_line):
 def parser():
     parser = argparse.ArgumentParser(prog="python -m sarto.access.tracks",
                                      description="List the met1 tracks that each cell leaves open.")
-    parser.add_argument("--s-lef", nargs="+", type=Path, required=True, help="LEF files of our cells on S")
-    parser.add_argument("--t-lef", nargs="+", type=Path, required=True, help="LEF files of our cells on T")
-    parser.add_argument("--kit-lef", type=Path, required=True, help="the kit's library LEF")
-    parser.add_argument("--kit-cells", nargs="+", required=True, help="kit MACROs to list beside ours")
+    add_lef_arguments(parser)
     parser.add_argument("--out", type=Path, help="reStructuredText report to write (default: standard output)")
     return parser
 
