@@ -740,8 +740,8 @@ Router cost beside the kit
      - test or run that covers it
    * - Z1
      - Magic's LEF put the li1 rails and li1 straps inside VPWR and VGND, where the kit keeps them
-       in OBS. On the same routes, the S block's detailed router took 32 s of CPU against 9 s with
-       the kit's form.
+       in OBS. On the same routes, the S block's detailed router took 28 s of CPU against 7 s with
+       the kit's form, one run at a time on an idle machine.
      - degrades a result
      - ``sarto.views.lef`` rewrites Magic's LEF with only met1 (and the tap's well) in the supply
        pins and their li1 in OBS.
@@ -790,7 +790,9 @@ Router cost beside the kit
        ``sarto:block:t_utilisation_85``).
      - ``block/study.sh`` runs in ``doc/block.rst``, Router cost beside the kit.
    * - Z7
-     - The router's CPU time moves with the machine's load: the same S routes took 9 to 35 s.
+     - The router's CPU time moves with the machine's load: the S routes of d1d079d took 28 s on
+       an idle machine and 32 to 35 s beside other runs, against 9 to 12 s in the runs of commit
+       701570a in an earlier session.
      - minor
      - The study compares figures of runs made one at a time on an idle machine, and says which.
      - The study in ``doc/block.rst``.

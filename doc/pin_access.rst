@@ -85,8 +85,8 @@ Supply pins
 
 The LEF writer (``sarto.views.lef``) puts only the met1 rail, and the well on the tap, in the
 VPWR and VGND pins. The li1 rail and every li1 strap of the supply nets go into OBS, as the kit
-writes its cells. With li1 inside the supply pins, the detailed router of the block took about
-five times as long over the same routes. The access count reads li1 of signal pins only, so the
+writes its cells. With li1 inside the supply pins, the detailed router of the syndrome block
+took 3.5 to 4 times as long over the same routes (``doc/block.rst``, Router cost beside the kit). The access count reads li1 of signal pins only, so the
 move leaves it unchanged.
 
 Open met1 tracks

@@ -2,7 +2,7 @@
 
 The kit's VPWR and VGND pins hold only the met1 rail (and the well, on its taps), and every li1
 shape of the supply nets is an obstruction. With li1 inside the supply pins, the detailed router
-tries to reach the rails on li1, and its iterations took about five times as long."""
+took 3.5 to 4 times as long on the same routes of the syndrome block (doc/block.rst)."""
 
 from .. import BuildError, read_text
 
