@@ -46,6 +46,12 @@ kit draws its own in-cell met1. So each leaves the tracks beside it open to a ro
 the cell keeps tracks 2, 3, 5 and 6 of S and 2 to 7 and 9 to 13 of T free across its width
 (``doc/met1_tracks.rst``).
 
+The move from the earlier layout (below) changed the delays at the point of the datasheets (122 ps
+input slew, 10.5 fF load) by -2.6 to +4.3 %, between the datasheets of commit d1d079d and
+b440e32. The greatest rises are on S at tt: xnor2_4 A to Y falling, when !B, from 243.6 to
+254.1 ps, and xor2_4 B to X falling, when !A, from 337.7 to 351.3 ps. The inputs lost 0.05 to
+0.2 fF, and both cells a site.
+
 Neither net can move to li1 on S. The pull-down node sits on both sides of the OAI output's
 strip, whose li1 must climb to the P row. Below the strip there is no li1 track: n:0 would cross
 the strip's contacts, because S's N diffusion ends at 0.885 um. B's two gates lie on either side
