@@ -22,7 +22,7 @@ from .compare import add_lef_arguments, shown_files, shown_path
 @dataclass(frozen=True)
 class Tracks:
     cell: str
-    inner: list                 # track indices k whose wire lies inside the cell, clear of the rail pads
+    inner: list                 # track indices k whose wire lies inside the cell and off the rails
     open: list                  # tracks a wire can cross the whole cell on
     spoilt: list                # tracks blocked by a shape that does not lie on them
     free_nm: int                # length of the inner tracks' wires left free, summed
@@ -101,7 +101,8 @@ def measure(macro, offset, pitch, wire_width, spacing):
                  if any(shape.y0 < wire.y1 and wire.y0 < shape.y1 and shape.x0 < width and shape.x1 > 0
                         for shape in piece)]
         # tracks under a rail belong to the rail
-        if any(shape in rails and shape.x0 <= 0 and shape.x1 >= width for piece in lying for shape in piece):
+        if any(shape in rails and shape.x0 <= 0 and shape.x1 >= width and shape.y0 < wire.y1 and wire.y0 < shape.y1
+               for shape in near):
             continue
         inner.append(k - 1)
         blocked = blocked_length([(shape.x0 - spacing, shape.x1 + spacing) for shape in near], width)
