@@ -34,7 +34,7 @@ HD_REF_SLEWS := 0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.0 1.5
 # The block on each template, and on the kit's cells as a reference
 BLOCKS := $(TEMPLATES:%=block-%) block-hd
 
-.PHONY: all setup lib block $(BLOCKS) layout views access-report tracks-report datasheets test test-sizer sizing sizing-report sizing-check check signoff clean $(TEMPLATES:%=lib-%) $(TEMPLATES:%=layout-%)
+.PHONY: all setup lib block $(BLOCKS) layout views access-report tracks-report datasheets test test-sizer sizing levenberg sizing-report sizing-check check signoff clean $(TEMPLATES:%=lib-%) $(TEMPLATES:%=layout-%)
 
 all: lib block
 
@@ -197,16 +197,26 @@ test: lib
 
 # The sizer's own tests, which the sizer_least_delay fault runs alone.
 test-sizer: $(SETUP)
-	$(PYTHON) -m pytest -q tests/test_stages.py tests/test_effort.py tests/test_spice_measurements.py
+	$(PYTHON) -m pytest -q tests/test_stages.py tests/test_effort.py tests/test_spice_measurements.py tests/test_levenberg.py
 
 # Logical-effort sweep of the central cells: rewrites sizes/<template>/, the
 # record beside them, doc/sizing_<template>.rst and the side-by-side
-# doc/sizing_s_t.rst, then the committed views.
+# doc/sizing_s_t.rst, then the Levenberg-Marquardt study and the views.
 sizing: $(SETUP)
 	for template in $(TEMPLATES); do \
 	  $(TIMED_EACH) $(PYTHON) -m sarto.sizing.sizer sweep --template $$template --jobs $(JOBS) || exit 1; \
 	done
 	$(PYTHON) -m sarto.sizing.sizer compare --template $(TEMPLATES)
+	$(MAKE) levenberg
+
+# The Levenberg-Marquardt study on the committed sweep records: rewrites
+# sizes/<template>/levenberg.toml, the sizes files where the fit wins and
+# doc/levenberg_s_t.rst, then the committed views.
+levenberg: $(SETUP)
+	for template in $(TEMPLATES); do \
+	  $(TIMED_EACH) $(PYTHON) -m sarto.sizing.levenberg_record run --template $$template --jobs $(JOBS) || exit 1; \
+	done
+	$(PYTHON) -m sarto.sizing.levenberg_report --template $(TEMPLATES)
 	$(MAKE) views
 
 # The reports again from the committed records, without a sweep.
@@ -215,13 +225,17 @@ sizing-report: $(SETUP)
 	  $(PYTHON) -m sarto.sizing.sizer report --template $$template || exit 1; \
 	done
 	$(PYTHON) -m sarto.sizing.sizer compare --template $(TEMPLATES)
+	$(PYTHON) -m sarto.sizing.levenberg_report --template $(TEMPLATES)
 
-# Each committed sizing point simulated again; fails when a record's inputs
-# changed, or when a delay, input capacitance or energy moved.
+# Each committed sizing point, and each fit at a committed delay, simulated
+# again; fails when a record's inputs changed, when a sizes file leaves the
+# committed widths, or when a delay, input capacitance or energy moved.
 sizing-check: $(SETUP)
 	status=0; \
 	for template in $(TEMPLATES); do \
 	  $(TIMED_EACH) $(PYTHON) -m sarto.sizing.sizer check --template $$template --jobs $(JOBS) || status=1; \
+	  $(call TIMED_AS,sizing-check levenberg $$template) $(PYTHON) -m sarto.sizing.levenberg_record check \
+	    --template $$template --jobs $(JOBS) || status=1; \
 	done; \
 	exit $$status
 

@@ -73,7 +73,10 @@ names the test or run that covers it. A part that is not built yet points at its
      - A 5 nm width snap makes the LM objective flat to scipy's default step.
      - degrades a result
      - The step is at least 0.1 um and a zero Jacobian stops the fit.
-     - Not built yet (pending ``sarto:sizer:levenberg_marquardt``).
+     - ``tests/test_levenberg.py``: a step under the 5 nm grid and a flat evaluation each stop
+       the fit with the zero-Jacobian error, the first Jacobian moves each width by 0.1 um, and
+       a fit of a two-stage path moves the widths to a lower PDP; ``doc/levenberg_s_t.rst``
+       gives every fit of the study.
    * - R9
      - T's middle band holds two poly-contact rows, not three.
      - minor
@@ -815,3 +818,43 @@ Router cost beside the kit
        listed on S (pending ``sarto:access:own_mcons``). The probe's lone pad is under m1.6
        (0.083 um2), which the count accepts because the router's wire adds the area, so the test
        no longer refuses a point for that error alone; every other error still refuses it.
+   * - LM1
+     - scipy's ``least_squares(method="lm")`` computes one more Jacobian after MINPACK returns,
+       a simulation for every fitted width of every fit: 20 more simulations for xnor2_4 alone
+       on each template.
+     - minor
+     - The fit calls ``leastsq``, which drives the same MINPACK routine (lmder) without it.
+     - The cost table of ``doc/levenberg_s_t.rst``.
+   * - LM2
+     - A start on a bound sits where the sine transform's slope is zero, so that width's column
+       of the Jacobian is zero and the fit would stop with R8's error at the slowest and the
+       fastest target, whose widths lie on bounds.
+     - degrades a result
+     - A width on a bound starts one 5 nm grid step inside.
+     - ``test_a_start_on_a_bound_moves_one_grid_step_inside``.
+   * - LM3
+     - MINPACK refuses fewer residuals than parameters, and the fit has two (delay and
+       objective), so xor2_4 (three widths) and xnor2_4 (five) could not be fitted.
+     - blocks a requirement
+     - Zeros pad the residuals to the count of widths; they change neither the sum of squares
+       nor its gradient.
+     - ``test_a_fit_of_more_widths_than_residuals_runs_on_padded_residuals``; the xnor2_4 fits
+       of the study.
+   * - LM4
+     - In a first trial run the LM-PDP fit of xor2_4 on T at the committed delay ended on its
+       start's widths, and its fresh delay of 254.1186 ps beat the record's 254.119 ps by
+       rounding alone, so the fit was committed.
+     - degrades a result
+     - A fit is committed only where it moved the widths and its PDP is lower at the records'
+       precision.
+     - ``test_a_fit_that_did_not_move_the_widths_or_did_not_converge_is_not_committed`` and
+       ``test_a_gain_under_the_records_precision_is_no_gain``.
+   * - LM5
+     - With ftol and xtol at 0.001 and at most 3 evaluations, none of xor2_4's six fits on T
+       converged in a first trial run: after its first Jacobian each spent its count on steps
+       that MINPACK rejected. The tolerances ask for relative changes of 0.1 %, where one
+       step of the 5 nm grid moves a 1 um width by 0.5 %.
+     - degrades a result
+     - ftol and xtol of 0.01, and at most 8 evaluations a fit, which the 120 CPU-minute budget
+       of the study holds (cost table of ``doc/levenberg_s_t.rst``).
+     - The fits of ``doc/levenberg_s_t.rst``, each converged or listed with its reason.

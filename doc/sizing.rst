@@ -7,15 +7,19 @@ circuits" (sections 2.2 and 2.4, and its appendix on calibration). Every point i
 compacted from the cell's stick, extracted by Magic and simulated in ngspice, so the delays
 include the template's own parasitics. The stick keeps each device's finger count, and the sizer
 sets only finger widths, between the least model width (0.42 um) and the widest finger that the
-template's band holds. The Levenberg-Marquardt study of the paper comes later (pending
-``sarto:sizer:levenberg_marquardt``).
+template's band holds. The Levenberg-Marquardt study of the paper's section 2.4 then fits the
+same cells to least PDP and least PDAP at the delays of the logical-effort points, and its fit
+becomes a cell's sizes where it lowers the PDP at the committed delay (Levenberg-Marquardt
+study, below).
 
 ``make sizing`` runs the whole study and rewrites ``sizes/<template>/`` for inv_4, xor2_4 and
-xnor2_4, the record ``sizes/<template>/sizing.toml`` and the report ``doc/sizing_<template>.rst``,
-and then the committed views. tie and tap keep their hand-written least widths. CI runs
-``make sizing-check``, which simulates each committed point again and fails when its delay, input
-capacitance or energy has moved by more than 2 %, or when the fitted FO4 delay lies more than
-10 % from a fanout-4 chain.
+xnor2_4, the records ``sizes/<template>/sizing.toml`` and ``sizes/<template>/levenberg.toml``, the
+reports ``doc/sizing_<template>.rst`` and ``doc/levenberg_s_t.rst``, and then the committed views.
+``make levenberg`` runs the Levenberg-Marquardt study alone on the committed sweep records. tie
+and tap keep their hand-written least widths. CI runs ``make sizing-check``, which simulates each
+committed sweep point and each converged fit at a committed delay again and fails when its delay,
+input capacitance or energy has moved by more than 2 %, when a sizes file leaves the committed
+widths, or when the fitted FO4 delay lies more than 10 % from a fanout-4 chain.
 
 The record holds the whole study and not only the committed points: every sweep point of every
 cell with its widths and figures, how the bound was found, the calibration, the aids, the
@@ -139,6 +143,66 @@ delay ratio among those whose stage effort F^(1/N) lies within 2.4 to 6. The del
 N-hat stages is (x / 4.59) (1 + 3.59^(1/x)) at x = N / N-hat. The report lists F, N-hat, N and the
 stage effort of each central cell, beside the stage count that its stick draws.
 
+Levenberg-Marquardt study
+-------------------------
+
+For each sized cell and template, the study takes the delays of a few sweep points as targets and
+fits the widths of the path to least PDP, and separately to least PDAP, with the delay held to
+the target. Every evaluation is a sweep point's: a compaction, a Magic extraction and the same
+ngspice deck, each in a folder of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - choice
+   * - targets
+     - the delays of the sweep's slowest point, of the point nearest the middle of its delay
+       range, of the committed point and of the fastest; each committed point here is its
+       sweep's fastest, so every cell has three targets
+   * - start
+     - the sweep point whose delay is the target; a width on a bound starts one 5 nm grid step
+       inside, where the transform's slope is not zero
+   * - fitted widths
+     - one for each diffusion of the declared path, because the fingers of one diffusion share a
+       width: the input diffusions in N and P, the middle inverter's N and P, and the output
+       stage's P. The output stage's N fingers stay at the unit inverter's, so each cell keeps
+       its drive. inv_4 has one width to fit, xor2_4 three and xnor2_4 five
+   * - intervals
+     - from the least finger width (0.42 um) to the sweep's bound: the widest finger of the
+       committed point where the sensitivity crossed -2 %, else the band's widest N or P finger
+   * - bounds
+     - MINUIT's sine transform, w = low + (high - low) (sin p + 1) / 2 for an unbounded p
+   * - objectives
+     - PDP, the energy per cycle times the paper's clock of 250 MHz, times the delay; PDAP, the
+       PDP times the area as the sum of widths over every finger
+   * - residuals
+     - 20 (D / D_target - 1) and the objective over its value at the start. MINPACK needs at
+       least as many residuals as parameters, so zeros pad them to the count of widths; they
+       change neither the sum of squares nor its gradient
+   * - Jacobian
+     - forward differences of one 0.1 um step in each width (backward at the upper bound),
+       chained through the transform; a zero column stops the fit with an error (design review
+       R8)
+   * - routine
+     - scipy's ``leastsq``, which drives MINPACK's lmder. ``least_squares(method="lm")`` drives
+       the same routine and then computes one more Jacobian at the end, a simulation for every
+       width of every fit, so it is not used
+   * - stop
+     - ftol and xtol of 0.01 (the sum of squares falls by under 1 % in a step, or the step is
+       under 1 % of the transformed widths), and at most 8 evaluations of the residuals, a count
+   * - result
+     - a fit that converged with its delay within 1 % of the target and no Magic DRC error; any
+       other is listed as not a result, with its reason
+   * - committed widths
+     - the LM-PDP fit at the committed delay, where it is a result, moved the widths and has the
+       lower PDP at the record's precision (1 fs, 0.1 aJ); the committed sweep point otherwise
+
+The fits of one cell share evaluations of equal widths, so the PDP and the PDAP fit from one start
+share the start and the first Jacobian. ``doc/levenberg_s_t.rst`` gives each cell's LE point of
+every target beside the LM-PDP and LM-PDAP points (C_in, delay, energy, area, PDP, PDAP), the
+gains, the committed widths with their stage effort, and the cost by cell and template.
+
 Checks
 ------
 
@@ -175,7 +239,35 @@ Checks
    * - the record and the reports
      - a missing, garbled or incomplete record fails with its name; each report rendered again
        from its record, byte for byte
+     - ``tests/test_sizer.py``, ``tests/test_levenberg_study.py``
+   * - the sweep's committed point
+     - the first of two points past -2 %, a crossing at the widest point labelled crossed and a
+       sweep that never saturates labelled so, -2.01 % and -1.99 % on each side
      - ``tests/test_sizer.py``
+   * - the sine transform
+     - each bound to an end of the parameter and back, a width just past either bound fails
+     - ``tests/test_levenberg.py``
+   * - the Jacobian and the evaluation limit
+     - a step under the 5 nm grid and a flat evaluation stop the fit; the first Jacobian moves
+       each width by 0.1 um; a fit that reaches its count, or ends past 1 % of its target delay,
+       is not converged; a limit that is not a count fails
+     - ``tests/test_levenberg.py``
+   * - ngspice measurements inside a fit
+     - a garbled or missing value stops the fit with the deck's name, and the study records that
+       fit as failed with it
+     - ``tests/test_levenberg.py``, ``tests/test_levenberg_study.py``
+   * - targets and the committed widths
+     - slowest and fastest found in either order; the lower PDP in either order, a fit that did
+       not move the widths, and a gain under the record's precision
+     - ``tests/test_levenberg_study.py``
+   * - PDP of a fit
+     - inv_4's first converged fit on T against a separate deck clocked at 250 MHz, power from the
+       supply's charge over two periods, within 5 %
+     - ``tests/test_levenberg_study.py``
+   * - the fits at each committed delay
+     - simulated again within 2 %, once the study's record, the sweep's record and every input
+       still have their recorded digests, and every sizes file holds the committed widths
+     - ``make sizing-check`` in CI; ``tests/test_levenberg_study.py``
    * - logical effort against simulation, and the sizing extraction against ``signoff
        extract``
      - reported at xor2_4's committed point, as figures and not pass marks
@@ -224,3 +316,35 @@ set beside S in ``doc/sizing_s_t.rst``:
 - On the netlist that ``signoff extract`` writes, with resistance, xor2_4 is 14.4 % slower than
   on the sizing extraction (7.5 % on S), which we take to be the resistance of T's longer poly
   and li1. This was not separated from other causes by a run.
+
+Findings of the Levenberg-Marquardt study
+-----------------------------------------
+
+From the study records ``sizes/s/levenberg.toml`` and ``sizes/t/levenberg.toml`` (fitted on
+2026-12-20 at 21:58 and 21:57 UTC from the sweeps of 21:45 and 21:47 UTC, ``doc/levenberg_s_t.rst``):
+
+- Of 36 fits, 27 converged within 8 evaluations; the other nine, all of xor2_4 and xnor2_4, ran
+  out of their count and are listed as not results. Seven of the nine are PDAP fits.
+- The fits gain little over the sweep points: PDP by 1.7 % at most (xnor2_4 on S at its slowest
+  delay, with the middle and output P fingers trimmed), PDAP by 0.7 % at most, and six
+  converged fits end 0.1 to 0.3 % above their LE point. The paper finds 20 % in PDP for
+  its NAND3, whose transistors it sizes one by one and without bands. Here the fingers of a
+  diffusion share a width, the output N holds the drive, and the bands hold the widest points,
+  so at most five widths are free.
+- inv_4 has one free width, which the delay alone sets, so every fit ends on its LE point or one
+  grid step from it.
+- At the committed delay, the LM-PDP fit of xor2_4 on S lowers PDP by 0.8 % (333.7 to 332.7 ps,
+  200.9 to 199.8 fJ) with the core at 0.59 um N and 0.965 um P and the output P at 0.965 um, and
+  it is now xor2_4's sizes on S. Every other cell keeps its sweep point: the fit ended on the
+  same widths (inv_4, xor2_4 on T), above it in PDP (xnor2_4 on S) or did not converge (xnor2_4
+  on T).
+- xnor2_4 on T keeps a stage effort of 2.06 as drawn, under 2.4 (pending
+  ``sarto:stages:xnor2_4_t``). Both of its fits at the committed delay ran out of count.
+- The study took 89.1 CPU minutes on the 8-core machine, S 46.2 and T 42.9 with both templates
+  at once and four workers each, in 12 minutes of wall time; xnor2_4's evaluations took 60 of
+  them. An earlier run, before a refactoring that left every evaluation unchanged, gave the same
+  fits and 90.8 CPU minutes. What was
+  cut to fit the 120 CPU-minute budget: three targets a cell (each committed point is also its
+  sweep's fastest), 8 evaluations a fit, ``leastsq`` in place of ``least_squares`` (no final
+  Jacobian), widths shared within a diffusion, and evaluations shared between fits of equal
+  widths.

@@ -1,11 +1,13 @@
 XOR2 and XNOR2 of drive 4
 =========================
 
-Both cells are built on one XNOR core, a NAND2 into an OAI21, followed by inverters. The core
-takes one finger per device at the unit inverter's widths (0.65 um N, 0.975 um P), so each input
-loads two unit gates, where the kit's xor2_4 and xnor2_4 load eight. The output inverter is
-inv_4's four fingers. These are the sizer's widths: on S its sweep reaches the band's widest
-finger before the delay saturates (``doc/sizing.rst``).
+Both cells are built on one XNOR core, a NAND2 into an OAI21, followed by inverters. On S the
+core takes one finger per device at about the unit inverter's widths (0.65 um N, 0.975 um P), so
+each input loads two unit gates, where the kit's xor2_4 and xnor2_4 load eight. The output
+inverter has inv_4's four fingers. These are the sizer's widths: on S its sweep reaches the band's
+widest finger before the delay saturates, and the Levenberg-Marquardt study then trims xor2_4's
+core to 0.59 um N and 0.965 um P and its output P to 0.965 um, for 0.8 % less PDP at the same
+delay (``doc/sizing.rst``, ``doc/levenberg_s_t.rst``).
 
 .. list-table::
    :header-rows: 1

@@ -172,7 +172,9 @@ def side_by_side(templates, studies, devices, paths, command):
               for name in templates]
     lines += ["", "Each template is sized on its own calibration, bands and extraction, "
               "and the figures below are those of the committed points of "
-              + ", ".join(f"``doc/sizing_{name}.rst``" for name in templates) + ".", ""]
+              + ", ".join(f"``doc/sizing_{name}.rst``" for name in templates) + ". Where the "
+              "Levenberg-Marquardt study's fit lowers the PDP at a committed point's delay, the fit's widths "
+              "are the library's sizes instead (``doc/levenberg_s_t.rst``, Committed widths).", ""]
 
     # CALIBRATION
     rows = []
