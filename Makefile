@@ -209,6 +209,9 @@ sizing: $(SETUP)
 	$(PYTHON) -m sarto.sizing.sizer compare --template $(TEMPLATES)
 	$(MAKE) levenberg
 
+# The study's report of every template side by side: doc/levenberg_s_t.rst
+LEVENBERG_REPORT = doc/levenberg_$(firstword $(TEMPLATES))$(foreach template,$(wordlist 2,9,$(TEMPLATES)),_$(template)).rst
+
 # The Levenberg-Marquardt study on the committed sweep records: rewrites
 # sizes/<template>/levenberg.toml, the sizes files where the fit wins and
 # doc/levenberg_s_t.rst, then the committed views.
@@ -216,7 +219,7 @@ levenberg: $(SETUP)
 	for template in $(TEMPLATES); do \
 	  $(TIMED_EACH) $(PYTHON) -m sarto.sizing.levenberg_record run --template $$template --jobs $(JOBS) || exit 1; \
 	done
-	$(PYTHON) -m sarto.sizing.levenberg_report --template $(TEMPLATES)
+	$(PYTHON) -m sarto.sizing.levenberg_report --template $(TEMPLATES) --out $(LEVENBERG_REPORT)
 	$(MAKE) views
 
 # The reports again from the committed records, without a sweep.
@@ -225,7 +228,7 @@ sizing-report: $(SETUP)
 	  $(PYTHON) -m sarto.sizing.sizer report --template $$template || exit 1; \
 	done
 	$(PYTHON) -m sarto.sizing.sizer compare --template $(TEMPLATES)
-	$(PYTHON) -m sarto.sizing.levenberg_report --template $(TEMPLATES)
+	$(PYTHON) -m sarto.sizing.levenberg_report --template $(TEMPLATES) --out $(LEVENBERG_REPORT)
 
 # Each committed sizing point, and each fit at a committed delay, simulated
 # again; fails when a record's inputs changed, when a sizes file leaves the

@@ -321,7 +321,7 @@ Findings of the Levenberg-Marquardt study
 -----------------------------------------
 
 From the study records ``sizes/s/levenberg.toml`` and ``sizes/t/levenberg.toml`` (fitted on
-2026-12-20 at 21:58 and 21:57 UTC from the sweeps of 21:45 and 21:47 UTC, ``doc/levenberg_s_t.rst``):
+2026-12-20 at 23:53 UTC from the sweeps of 23:40 and 23:42 UTC, ``doc/levenberg_s_t.rst``):
 
 - Of 36 fits, 27 converged within 8 evaluations; the other nine, all of xor2_4 and xnor2_4, ran
   out of their count and are listed as not results. Seven of the nine are PDAP fits.
@@ -340,10 +340,10 @@ From the study records ``sizes/s/levenberg.toml`` and ``sizes/t/levenberg.toml``
   on T).
 - xnor2_4 on T keeps a stage effort of 2.06 as drawn, under 2.4 (pending
   ``sarto:stages:xnor2_4_t``). Both of its fits at the committed delay ran out of count.
-- The study took 89.1 CPU minutes on the 8-core machine, S 46.2 and T 42.9 with both templates
-  at once and four workers each, in 12 minutes of wall time; xnor2_4's evaluations took 60 of
-  them. An earlier run, before a refactoring that left every evaluation unchanged, gave the same
-  fits and 90.8 CPU minutes. What was
+- The study took 87.7 CPU minutes on the 8-core machine, S 44.8 and T 42.9 with both templates
+  at once and four workers each, in 12 minutes of wall time; xnor2_4's evaluations took 58 of
+  them. Two earlier runs, before refactorings that left every evaluation unchanged, gave the same
+  fits in 90.8 and 89.1 CPU minutes. What was
   cut to fit the 120 CPU-minute budget: three targets a cell (each committed point is also its
   sweep's fastest), 8 evaluations a fit, ``leastsq`` in place of ``least_squares`` (no final
   Jacobian), widths shared within a diffusion, and evaluations shared between fits of equal

@@ -185,7 +185,7 @@ def test_committed_sizes_hold_the_committed_widths_of_the_records(template):
 
 
 def test_committed_report_is_the_one_the_records_give():
-    command = "make sizing (python -m sarto.sizing.levenberg_report --template s t)"
+    command = "make sizing (python -m sarto.sizing.levenberg_report --template s t --out doc/levenberg_s_t.rst)"
     assert levenberg_report.render(["s", "t"], command) == (ROOT / "doc" / "levenberg_s_t.rst").read_text()
 
 
@@ -216,27 +216,25 @@ def test_garbled_record_fails(tmp_path, monkeypatch):
         levenberg_record.read_record("s")
 
 
-def test_record_with_an_unknown_state_fails(tmp_path, monkeypatch):
-    def change(table):
-        table["xor2_4"]["fits"][0]["state"] = "nearly"
+def unknown_state(table):
+    table["xor2_4"]["fits"][0]["state"] = "nearly"
+
+
+def fit_off_its_targets(table):
+    table["inv_4"]["fits"][0]["target"] = "quickest"
+
+
+def unknown_committed_source(table):
+    table["inv_4"]["committed"] = "by hand"
+
+
+@pytest.mark.parametrize("change, message", [
+    (unknown_state, r"\[xor2_4\] fit 0 state = 'nearly' is not one of converged"),
+    (fit_off_its_targets, r"\[inv_4\] holds a fit at 'quickest'"),
+    (unknown_committed_source, r"\[inv_4\] committed = 'by hand' is not")])
+def test_record_with_an_unknown_state_target_or_source_fails(tmp_path, monkeypatch, change, message):
     copy_record(tmp_path, monkeypatch, change)
-    with pytest.raises(sizer.SizerError, match=r"\[xor2_4\] fit 0 state = 'nearly' is not one of converged"):
-        levenberg_record.read_record("s")
-
-
-def test_record_with_a_fit_off_its_targets_fails(tmp_path, monkeypatch):
-    def change(table):
-        table["inv_4"]["fits"][0]["target"] = "quickest"
-    copy_record(tmp_path, monkeypatch, change)
-    with pytest.raises(sizer.SizerError, match=r"\[inv_4\] holds a fit at 'quickest'"):
-        levenberg_record.read_record("s")
-
-
-def test_record_with_an_unknown_committed_source_fails(tmp_path, monkeypatch):
-    def change(table):
-        table["inv_4"]["committed"] = "by hand"
-    copy_record(tmp_path, monkeypatch, change)
-    with pytest.raises(sizer.SizerError, match=r"\[inv_4\] committed = 'by hand' is not"):
+    with pytest.raises(sizer.SizerError, match=message):
         levenberg_record.read_record("s")
 
 

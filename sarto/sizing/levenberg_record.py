@@ -227,12 +227,8 @@ def main(argv=None):
                   f"and sizes/{args.template}/*.toml")
             return 0
         lines, failures = check(args.template, args.jobs)
-        print("\n".join(lines))
-        if failures:
-            print(f"sarto.sizing.levenberg_record: check FAILED for {', '.join(failures)}", file=sys.stderr)
-            return 1
-        print("sarto.sizing.levenberg_record: every fitted point at the committed delay holds")
-        return 0
+        return sizer.report_check("sarto.sizing.levenberg_record", lines, failures,
+                                  "every fitted point at the committed delay holds")
     except errors as error:
         print(f"sarto.sizing.levenberg_record: {error}", file=sys.stderr)
         return 1

@@ -5,9 +5,10 @@ gives it again without a simulation."""
 
 import argparse
 import sys
+from pathlib import Path
 
 from .. import ROOT, BuildError
-from ..rst import list_table
+from ..rst import command as command_line, list_table
 from . import effort, levenberg_record, sizer, stages
 from .levenberg_study import (FREQUENCY, OBJECTIVES, StudyError, area, as_recorded, committed_target,
                               committed_widths_of, drawn_stage_effort, power_delay, power_delay_area)
@@ -215,20 +216,23 @@ def render(template_names, command):
     return write(template_names, studies, sweeps, devices, paths, command)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m sarto.sizing.levenberg_report",
+def parser():
+    result = argparse.ArgumentParser(prog="python3 -m sarto.sizing.levenberg_report",
                                      description="Render the Levenberg-Marquardt study of several templates.")
-    parser.add_argument("--template", nargs="+", required=True)
-    args = parser.parse_args(argv)
-    command = f"make sizing (python -m sarto.sizing.levenberg_report --template {' '.join(args.template)})"
-    try:
-        path = report_path(args.template)
-        path.write_text(render(args.template, command))
-    except (StudyError, sizer.SizerError, BuildError, effort.EffortError) as error:
-        print(f"sarto.sizing.levenberg_report: {error}", file=sys.stderr)
-        return 1
-    print(f"sarto.sizing.levenberg_report: wrote {path.relative_to(ROOT)}")
-    return 0
+    result.add_argument("--template", nargs="+", required=True)
+    result.add_argument("--out", type=Path, help="the file to write; standard output without it")
+    return result
+
+
+def main(argv=None):
+    def produce(arguments):
+        command = (f"make sizing (python -m sarto.sizing.levenberg_report --template "
+                   f"{' '.join(arguments.template)} --out {report_path(arguments.template).relative_to(ROOT)})")
+        try:
+            return {"report": render(arguments.template, command)}
+        except (StudyError, sizer.SizerError, effort.EffortError) as error:
+            raise BuildError(str(error)) from None
+    return command_line(argv, parser, produce, "report", BuildError)
 
 
 if __name__ == "__main__":

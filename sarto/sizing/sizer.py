@@ -678,6 +678,17 @@ def check(template_name, jobs):
     return lines, failures
 
 
+def report_check(program, lines, failures, holds):
+    """Print a check's lines, then its failures on standard error or that everything holds;
+    returns the exit status."""
+    print("\n".join(lines))
+    if failures:
+        print(f"{program}: check FAILED for {', '.join(failures)}", file=sys.stderr)
+        return 1
+    print(f"{program}: {holds}")
+    return 0
+
+
 def compare(template_names, command):
     """The committed points of several templates side by side, from their records."""
     paths = effort.load_paths()
@@ -723,12 +734,7 @@ def main(argv=None):
             print(f"sarto.sizing.sizer: wrote {report_path(args.template).relative_to(ROOT)}")
             return 0
         lines, failures = check(args.template, args.jobs)
-        print("\n".join(lines))
-        if failures:
-            print(f"sarto.sizing.sizer: check FAILED for {', '.join(failures)}", file=sys.stderr)
-            return 1
-        print("sarto.sizing.sizer: every committed point holds")
-        return 0
+        return report_check("sarto.sizing.sizer", lines, failures, "every committed point holds")
     except (SizerError, BuildError, effort.EffortError, ngspice.SimulationError,
             size_table.SizesError) as error:
         print(f"sarto.sizing.sizer: {error}", file=sys.stderr)

@@ -32,8 +32,8 @@ OpenROAD flow (`doc/block.rst`). Sign-off judges that block's GDS in its routed 
 | `make views` | copies the built LEF, CDL, Liberty, Verilog, T's site LEF and the build record over the committed ones in `lib/`, and writes `doc/pin_access_s_t.rst`, the open met1 tracks of each cell in `doc/met1_tracks.rst` and the datasheets in `doc/datasheets/` |
 | `make lib-hd_ref` | characterises the kit's xor2_4, xnor2_4 and xor3_4 on their extracted layout with our characteriser; `make signoff` runs it before the hd_ref configuration |
 | `make hd_ref-report` | writes `doc/characterisation_report.rst` from the last sign-off run of hd_ref |
-| `make sizing` | the sizer's calibration and sweep on S and on T: rewrites `sizes/`, each sweep record, `doc/sizing_<template>.rst` and the side-by-side `doc/sizing_s_t.rst`, then `make levenberg` (the sweeps that made the committed records, `sizes/s/sizing.toml` of 2026-12-20 21:45 UTC and `sizes/t/sizing.toml` of 21:47 UTC, took S 70 s of wall time and 4.7 CPU minutes, T 102 s and 9.7 CPU minutes, with `JOBS=8`) |
-| `make levenberg` | the Levenberg-Marquardt study on the committed sweep records: rewrites `sizes/<template>/levenberg.toml`, the sizes files and `doc/levenberg_s_t.rst`, then the views (the study that made the committed records, `sizes/s/levenberg.toml` of 2026-12-20 21:58 UTC and `sizes/t/levenberg.toml` of 21:57 UTC, took 12 minutes of wall time and 89.1 CPU minutes, S and T at once with four workers each) |
+| `make sizing` | the sizer's calibration and sweep on S and on T: rewrites `sizes/`, each sweep record, `doc/sizing_<template>.rst` and the side-by-side `doc/sizing_s_t.rst`, then `make levenberg` (the sweeps that made the committed records, `sizes/s/sizing.toml` of 2026-12-20 23:40 UTC and `sizes/t/sizing.toml` of 23:42 UTC, took S 61 s of wall time and 4.3 CPU minutes, T 96 s and 9.3 CPU minutes, with `JOBS=8`) |
+| `make levenberg` | the Levenberg-Marquardt study on the committed sweep records: rewrites `sizes/<template>/levenberg.toml`, the sizes files and `doc/levenberg_s_t.rst`, then the views (the study that made the committed records, `sizes/s/levenberg.toml` and `sizes/t/levenberg.toml` of 2026-12-20 23:53 UTC, took 12 minutes of wall time and 87.7 CPU minutes, S and T at once with four workers each) |
 | `make sizing-report` | renders the four sizing reports again from the committed records, without a sweep |
 | `make sizing-check` | simulates each committed sweep point and each converged fit at a committed delay again, and holds the sizes files to the committed widths; part of `make check` |
 
