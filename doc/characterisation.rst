@@ -26,6 +26,10 @@ ones.
      - 1.60 V
      - 100 C
 
+Only these two corners are characterised. The pfets are high-Vt, so at 1.6 V the cells are
+slower below 100 C than at 100 C. ss_100C_1v60 therefore does not bound delay for a block that
+runs colder, and no cold corner is characterised.
+
 Runs
 ----
 

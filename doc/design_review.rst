@@ -858,3 +858,9 @@ Router cost beside the kit
      - ftol and xtol of 0.01, and at most 8 evaluations a fit, which the 120 CPU-minute budget
        of the study holds (cost table of ``doc/levenberg_s_t.rst``).
      - The fits of ``doc/levenberg_s_t.rst``, each converged or listed with its reason.
+   * - D1
+     - No document said that ss_100C_1v60 does not bound delay in the cold, nor that the sizing
+       report's delays are on a C-only extraction.
+     - minor
+     - Both are stated where the corners and those delays are given.
+     - ``test_side_by_side_report_names_the_sizers_extraction_and_each_templates_comparison_with_sign_off``.

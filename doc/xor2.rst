@@ -100,7 +100,7 @@ bench of ``signoff run signoff/sarto_s.toml`` on the committed LEF.
 
 Delay, slew, energy and leakage at tt and ss are in each template's Liberty and in the
 datasheets of xor2_4 and xnor2_4, and Characterisation against the kit sets them beside the kit's
-cells. The sizing report gives each cell's delay into 16 unit inverters from an ideal 100 ps ramp
-(``doc/sizing_s.rst``).
+cells. The sizing report gives each cell's delay into 16 unit inverters from an ideal 100 ps ramp,
+on the sizer's C-only extraction (``doc/sizing_s.rst``).
 The kit's cells drive their outputs from the AOI21 (xor2_4) or OAI21 (xnor2_4) itself, with four times our input
 load, so from an ideal input ramp we expect them to be quicker than ours.

@@ -461,6 +461,14 @@ def test_side_by_side_report_names_each_record_with_the_date_of_its_sweep(tmp_pa
                 f"and Magic {versions['magic']}\n") in text
 
 
+def test_side_by_side_report_names_the_sizers_extraction_and_each_templates_comparison_with_sign_off():
+    text = sizer.compare(["s", "t"], "make sizing")
+    opening = text[:text.index("Calibration\n")]
+    assert "on the sizer's extraction (Magic, C only)" in opening
+    assert ("(Sizing on template S and Sizing on template T, section Sizing extraction against sign-off "
+            "extraction)") in opening
+
+
 def test_side_by_side_area_is_the_sum_of_every_finger():
     text = sizer.compare(["s", "t"], "make sizing")
     s_widths = sizes.load_nm("s", "inv_4")

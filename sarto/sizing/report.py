@@ -174,7 +174,11 @@ def side_by_side(templates, studies, devices, paths, command):
               "and the figures below are those of the committed points of "
               + ", ".join(f"``doc/sizing_{name}.rst``" for name in templates) + ". Where the "
               "Levenberg-Marquardt study's fit lowers the PDP at a committed point's delay, the fit's widths "
-              "are the library's sizes instead (``doc/levenberg_s_t.rst``, Committed widths).", ""]
+              "are the library's sizes instead (``doc/levenberg_s_t.rst``, Committed widths). "
+              "The delays and energies are on the sizer's extraction (Magic, C only). On the netlist that "
+              "``signoff extract`` writes, with resistance, the cells are slower ("
+              + " and ".join(f"Sizing on template {name}" for name in names)
+              + ", section Sizing extraction against sign-off extraction).", ""]
 
     # CALIBRATION
     rows = []

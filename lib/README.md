@@ -8,7 +8,7 @@ must not be edited by hand.
 | --- | --- |
 | `sarto_s/lef/`, `sarto_t/lef/` | one abstract LEF per cell (size, site and pins), which defines no layer or site; VPWR and VGND hold the met1 rail alone and their li1 is in OBS, as in the kit's cells |
 | `sarto_t/tlef/` | `sarto_t.tlef`, which holds only the SITE `sarto_t` (0.46 by 5.10 um) |
-| `sarto_s/lib/`, `sarto_t/lib/` | Liberty, one file per corner, named by the corner (`tt_025C_1v80`, `ss_100C_1v60`) |
+| `sarto_s/lib/`, `sarto_t/lib/` | Liberty, one file per corner, named by the corner (`tt_025C_1v80`, `ss_100C_1v60`). Only these two corners are characterised. The pfets are high-Vt, so at 1.6 V the cells are slower below 100 C than at 100 C. `ss_100C_1v60` therefore does not bound delay for a block that runs colder, and no cold corner is characterised. |
 | `sarto_s/verilog/`, `sarto_t/verilog/` | one Verilog model per cell, with `specify` delays from the tt Liberty and power pins under `USE_POWER_PINS` |
 | `sarto_s/cdl/`, `sarto_t/cdl/` | the CDL netlist of each cell, the schematic side of LVS |
 
